@@ -1,0 +1,170 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings against the plan and where they are covered
+.. ---------------------------------------------------------------------------
+
+=============================
+osaquad design review record
+=============================
+
+1 First review of the plan
+==========================
+
+The plan was read against the specification before design work, and each finding
+was worked as a concrete failing case. The table below gives each finding, its
+severity, the fix now in the design or the reason for none, and the run that covers
+it. Runs named "this issue" are part of the sign-off configuration today; the others
+name the later part that will carry them and stand in the open-item list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - With a 3-level quantizer that overloads, the averaged LMS taps settle near
+       [1, 0, -0.30, 0, 0.21] and a cross tap of 1.70, against the linear NTF
+       [1, 0, -1, 0, 0] and 2, a miss of 0.7 against 0.005.
+     - high
+     - The model's true taps are its least-squares taps from T to the code, from a
+       separate run of at least 2^27 cycles with another seed at the same condition.
+     - Rows lms_matched and lms_dac_error and the model's tap table (self-test logic
+       and model, not built yet).
+   * - DR-2
+     - A separate injection capacitor misses the I-DAC's 1% error, so the fitted taps
+       miss the calibrated quantity by 0.01 and 0.02.
+     - high
+     - The injection unit is a unit of the DAC's own array, switched between the
+       DAC's own reference lines (dac.sp), so the DAC gain applies to Y + T/4.
+     - The ratio bench prints the injection weight of each path (this issue); the
+       model test of T-path against error-path taps (model, not built yet).
+   * - DR-3
+     - At ss, 1.08 V, 85 C with wcs capacitors a loop sized for 100 MHz at typical
+       reaches about 80 MHz and misses 14 ns.
+     - high
+     - Loop unity-gain frequency of at least 124 MHz there, and the sampling-phase
+       load budgeted.
+     - Row settling at every corner and temperature: the settle bench drives the
+       largest step with the next stage in place (this issue); extracted cint1 later.
+   * - DR-4
+     - With the switches frozen, each summing node and the CMFB control node touch
+       only capacitors and gates, so the AC bench has no operating point.
+     - high
+     - Bench-only 100 GOhm paths to VCMI and to the CMFB level of a transient of the
+       same deck, the operating point printed, loop gain read from a probe.
+     - Rows ota_gain, ota_pm, ota_cm_pm; the ota bench prints its operating point
+       (this issue).
+   * - DR-5
+     - Uncorrelated model and transistor runs of 256 cycles differ by more than 3 dB
+       in 20 to 33% of records by chance.
+     - high
+     - Code-locked comparison: the transistor run's quantization error is injected
+       into the model's loop in place of its quantizer.
+     - Row agreement (model, not built yet).
+   * - DR-6
+     - a1 = 2 gives 48.8 dB ideal SQNR at -4 dBFS and about 47.9 dB at the worst draw.
+     - medium
+     - a1 = 1.75, summing weights 2 : 7 : 8 (quant.sp).
+     - Row model_sndr and a recorded model sweep of a1 (model, not built yet).
+   * - DR-7
+     - A 5 mV comparator offset sigma drops the worst draw to 47.2 dB.
+     - medium
+     - Offset sigma at most 2 mV at the comparator, sized by the input pair's area.
+     - Row model_sndr with offset draws; a quantizer bench with mismatch samples
+       (not built yet).
+   * - DR-8
+     - T injected on top of a -6 dBFS tone drives max V to 4.8 LSB and costs 7 dB.
+     - medium
+     - TEN low in the mod, startup, model and agreement runs; calibration in the
+       foreground with the input at VCM.
+     - The mod bench runs with TEN low (this issue).
+   * - DR-9
+     - At ss, -20 C, 1.08 V a PMOS pair at gm/Id near 6 leaves the tail in triode.
+     - medium
+     - VCMI at most 0.3 V, gm/Id of at least 15, VCMI + abs(Vgs) + Vdsat of the tail
+       below 0.95 V.
+     - The ota bench prints the tail headroom at every corner and temperature (this
+       issue).
+   * - DR-10
+     - Three corners of the long transients and a fault rerun come to about
+       100 CPU-minutes.
+     - medium
+     - A 32-cycle run at ss is timed first; faults aim at the short benches; start-up
+       simulates at most 2.5 us.
+     - Section 3 below (this issue).
+   * - DR-11
+     - The averaged LMS tap spread leaves about 2.6 sigma on each of 20 taps.
+     - low
+     - Input at VCM in the logic bench; a make target over 20 seeds records the pass
+       rate and the worst tap.
+     - That make target (self-test logic, not built yet).
+   * - DR-12
+     - Over 300 tone phases the ideal 256-cycle SQNR reaches 41.3 to 43.7 dB at its
+       worst, close to the 40 dB row.
+     - low
+     - The tone phase is zero at the first recorded sample and is never tuned.
+     - Row sqnr_tt (this issue); a model sweep over phase (model, not built yet).
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification raised five more cases. Each is
+entered below with its outcome in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2-1
+     - The plan judges the ota, settle and ratio benches on schematics only, where the
+       I-to-Q ratio error is zero by construction. A 0.5 fF routing difference on one
+       4-unit branch (0.3%) would pass unseen.
+     - high
+     - The drawn first integrator gets its own configuration of kind analog, which
+       runs the ota, settle and ratio benches on the extracted netlist against the
+       same limits, and its I/Q errors feed the model.
+     - That configuration comes with the layout of cint1 (not built yet, listed).
+   * - R2-2
+     - With e = Y - FIR(T) and T injected at 1/4 LSB, the taps converge to N/4, so the
+       0.005 limit is four times looser than meant and taps that miss a 1% DAC error
+       would pass.
+     - high
+     - LMS taps and reference taps are both reported as NTF entries referred to the
+       injected T/4, first tap near 1, and the 0.005 limit applies on that scale.
+     - Rows lms_matched and lms_dac_error (self-test logic, not built yet); the rule
+       stands in the open-item list.
+   * - R2-3
+     - The edge on which TI and TQ change was undefined, so T could move during the
+       integrating phase or join the wrong code, and no row would show it.
+     - medium
+     - TI and TQ are launched on CLK rise, taken by a latch during P1D and held through
+       P2 in dac.sp, so T[n] is injected in the integrating phase of cycle n together
+       with the code Y[n] decided at the end of that sampling phase, and the logic adds
+       T[n]/4 to Y[n].
+     - The ratio bench runs with TEN high and fits T[n] against Y[n] in the same cycle;
+       it prints each path's injection weight, whose sign shows the polarity (this
+       issue). The alignment at the summed code waits for the self-test logic.
+   * - R2-4
+     - A settling bench that takes its final value at the end of the phase hides slow
+       settling: a 2.5 ns time constant reads below 14 ns against that value although
+       its true error at 14 ns is 0.37%.
+     - medium
+     - The settle bench holds CLK low for 80 ns in the measured cycle and takes the
+       final value 60 ns after P2 rises.
+     - Row settling (this issue).
+   * - R2-5
+     - Nothing keeps the agreement runs code-locked, so delta_db is largely chance and a
+       model 3 dB wrong passes about half the time.
+     - high
+     - The transistor run's quantization error, code minus V from the sampled X, W1 and
+       W2, is injected into the model's loop in place of its quantizer, and the two
+       SQNR figures are compared.
+     - Row agreement (model, not built yet); the rule stands in the open-item list.

@@ -1,0 +1,82 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst  design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=========================
+osaquad design failures
+=========================
+
+Each note gives what was seen, its cause and the fix. Figures name the run that
+showed them.
+
+1 Loop started overloaded from the fallback operating point
+============================================================
+
+The first whole-loop transient (typical, capacitors and switches of this design with
+stand-in OTAs and comparators) began with W1 near 1.5 V and W2 near 2.1 V
+differential, and took about 25 cycles to recover. ngspice found no DC operating
+point, because the OTA summing nodes and the shorted plate pairs in the integrating
+phase touch only capacitors and gates, and its transient fallback left the
+integrators charged at random. The loop overloaded the 3-level quantizer from that
+state. A shunt on every node (`rshunt`) gives a DC solution with empty integrators.
+With the transistor OTAs, whose gate leakage is tens of picoamperes, 1 TOhm still
+left no solution and 100 GOhm did, so the sign-off options carry `rshunt=1e11`, which
+acts over tens of milliseconds and not within a run. The same run then started with W1
+within 0.25 V.
+
+2 Shorted plate pairs dragged the summing nodes to ground
+=========================================================
+
+The first transient with transistor OTAs (typical, 48 cycles) gave 26.5 dB SQNR over
+a 256-cycle record. The integrator recursions fitted from that run were right, but
+the OTA summing nodes sat near 0 V instead of VCMI (0.27 V), the quantizer's summing
+nodes rose to 1.3 to 1.5 V in the sampling phase, and the comparators decided wrongly
+in about half of the cycles. The plates of the self, cross, next-stage and quantizer
+branches were returned by shorting each differential pair in P2. Such a pair floats
+in common mode, so the quantizer's reset to 0.9 V pulled it down every cycle and,
+through the branch capacitors, pulled the integrators' summing nodes with it. Each
+plate now returns to VCM through its own transmission gate in P2. The summing nodes
+then settle to VCMI and the quantizer's common mode stays within 0.1 V of its reset
+level.
+
+3 Trapezoidal integration flipped comparator decisions
+======================================================
+
+To save time, a 48-cycle typical run used trapezoidal integration with a relative
+tolerance of 1e-3. Its comparators then disagreed with the sign of their own sampled
+summing nodes in 15 to 60% of the cycles, even for inputs of 100 mV, and an output
+rose above the supply. The comparator alone decided correctly under the same options.
+The regenerating latch rings numerically under the trapezoidal rule, and the ringing
+decided the latch. With Gear integration (tolerance 1e-3) the same run agreed in 93
+to 100% of the cycles, the misses being inputs near zero, and W1 and W2 stayed within
+0.26 V and 0.09 V. Every bench now runs with Gear integration.
+
+4 Every transient ran twice
+===========================
+
+The decks wrote their waveforms from a control section that calls `run`. In batch
+mode ngspice then ran the analysis a second time after the control section ended,
+which doubled the CPU time of every bench. Each control section now ends with
+`quit`.
+
+5 Integrator settling misses 14 ns at typical
+=============================================
+
+The settle bench (typical, `signoff sim` at -20, 27 and 85 C) gives 14.3 to 17.6 ns
+against 14 ns. The output follows a main time constant near 1.7 ns, then a slower tail
+near 2.2 ns from about 0.7% down. The OTA's own deck, which took its final value at
+the end of the phase and used one OTA with a 0.3 V step, read 9 ns. Against the final
+value of a phase held for 80 ns, with the DAC's delay, the next stage in place and a
+0.6 V step, the tail dominates. The tail is most likely a pole-zero doublet of the
+cascode boosters, which run at about 10 uA each, but this was not confirmed by a
+separate run. Faster boosters or more OTA current are left to the polishing of the
+OTA, and the row stays open with its best figure.
+
+6 Non-overlap above the clock budget at ss
+==========================================
+
+The clock generator's bench gives a P1-to-P2 gap of 1.11 ns at ss, -20 C, over the
+plan's 0.8 ns. That gap contains the P1D delay, and the plan's own minima (0.4 ns gap
+at ff, 0.2 ns P1D delay) with the kit's spread of delay from ff to ss already exceed
+0.8 ns, so the budget cannot be met as written. P2 stays high for 14.71 ns at ss, above
+its 14.6 ns minimum, which is what the settling budget needs.

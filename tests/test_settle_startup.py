@@ -1,0 +1,53 @@
+# ---------------------------------------------------------------------------
+# test_settle_startup.py  tests of the settling and start-up measurements
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from meas.settle import rising_edges, settling
+from meas.spectrum import MeasurementError
+from meas.startup import last_excursion
+
+TAU = 2e-9
+
+
+def step_response(step, start=10e-9, end=100e-9):
+    time = np.linspace(0, end, 20001)
+    value = np.where(time < start, 0.0, step * (1 - np.exp(-(time - start) / TAU)))
+    return time, value
+
+
+@pytest.mark.parametrize("step", [0.3, -0.3])
+def test_exponential_settles_at_tau_ln_1000(step):
+    time, value = step_response(step)
+    settled, measured = settling(time, value, 10e-9, 60e-9, 1e-3)
+    assert settled == pytest.approx(TAU * np.log(1000), rel=2e-3)
+    assert measured == pytest.approx(step, rel=1e-9)
+
+
+def test_twice_the_time_constant_shows():
+    time, value = step_response(0.3)
+    slow = np.where(time < 10e-9, 0.0, 0.3 * (1 - np.exp(-(time - 10e-9) / (2 * TAU))))
+    assert settling(time, slow, 10e-9, 60e-9, 1e-3)[0] == pytest.approx(2 * TAU * np.log(1000), rel=2e-3)
+
+
+def test_final_value_outside_the_run_fails():
+    time, value = step_response(0.3, end=50e-9)
+    with pytest.raises(MeasurementError, match="ends"):
+        settling(time, value, 10e-9, 60e-9, 1e-3)
+
+
+def test_rising_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert rising_edges(time, np.array([0.0, 0.0, 1.2, 1.2, 0.0]), 0.6) == pytest.approx([1.5])
+
+
+def test_last_excursion_in_both_orders():
+    time = np.arange(6.0)
+    assert last_excursion(time, np.array([0.0, 0.3, 0.6, 0.6, 0.6, 0.6]), 0.6, 0.03) == 1.0
+    assert last_excursion(time, np.array([0.6, 0.6, 0.0, 0.6, 0.65, 0.6]), 0.6, 0.03) == 4.0
+
+
+def test_still_outside_at_the_end_fails():
+    with pytest.raises(MeasurementError, match="end of the run"):
+        last_excursion(np.arange(4.0), np.array([0.0, 0.6, 0.6, 0.5]), 0.6, 0.03)
