@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/osaquad.toml
-RUN     := build/signoff/osaquad
+DEMO    := build/signoff/osaquad.sim.mod/spec/mod/tt
 
 .PHONY: setup demo test meas signoff pending lock clean
 
@@ -13,8 +13,8 @@ setup:
 
 # Typical transient, its SQNR and the spectrum plot
 demo: setup
-	$(SIGNOFF) sim $(CONFIG) mod --corner tt | tee $(RUN)-demo.log
-	$(PYTHON) -m meas.plot $$(ls -d $(RUN)/spec/mod/tt | head -n 1) doc/spectrum.png
+	$(SIGNOFF) sim $(CONFIG) mod --corner tt
+	$(PYTHON) -m meas.plot $(DEMO) doc/spectrum.png --label "mod bench, typical, schematic"
 
 # Everything that CI runs
 test: setup meas signoff

@@ -168,3 +168,75 @@ entered below with its outcome in this design.
        W2, is injected into the model's loop in place of its quantizer, and the two
        SQNR figures are compared.
      - Row agreement (model, not built yet); the rule stands in the open-item list.
+
+3 CPU time of the transistor runs
+=================================
+
+The whole-modulator transient was timed first at the slow corner, as the first review
+asked. The table below gives the CPU time of each timed run on this machine, read from
+the shell's `time` around `signoff sim`, which includes the tool's own start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - run
+     - CPU time
+     - note
+   * - mod32 bench at ss, 33 cycles
+     - 2 min 33 s
+     - the first timing; 288 cycles would take about 22 min
+   * - mod bench at tt, 288 cycles
+     - 21 min 4 s
+     - over the 10 CPU-minute aim for a whole-modulator transient
+   * - startup bench at tt, 2.5 us
+     - 5 min 27 s
+     -
+   * - ratio bench at tt, 30 mismatch samples and the nominal run
+     - 94 min 20 s
+     - 3 min a run
+
+The whole-modulator run misses its 10-minute aim by a factor of two. Its cost is set by
+the time points that every clock and comparator edge needs under Gear integration
+(failure 3 of the design failures), times about 470 transistors, of which the four
+gain-boosted OTAs hold 228. The per-bench times of the CI run are recorded in section 4.
+
+4 Run times of the CI sign-off run
+==================================
+
+The table below gives the wall-clock time of each bench run in the CI sign-off run
+(`make test` on a clean clone, 8 cores, eight runs at a time), from the times of the
+files in each run folder. The whole run took 38 min of wall-clock time and 216
+CPU-minutes, over the 30-minute aim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 30 20
+
+   * - bench
+     - runs
+     - each
+     - sum
+   * - ota
+     - 9
+     - 0.7 to 0.8 min
+     - 6.7 min
+   * - settle
+     - 9
+     - 2.8 to 3.6 min
+     - 28.5 min
+   * - ratio
+     - 33
+     - 2.8 to 3.7 min
+     - 105.9 min
+   * - mod
+     - 3
+     - 18.9 to 21.0 min
+     - 60.2 min
+   * - startup
+     - 3
+     - 5.1 to 5.6 min
+     - 15.8 min
+
+The 30 mismatch samples of the ratio bench take half of the CPU time, and the three
+whole-modulator runs set the wall-clock time, since the tool starts them last.

@@ -67,10 +67,8 @@ against 14 ns. The output follows a main time constant near 1.7 ns, then a slowe
 near 2.2 ns from about 0.7% down. The OTA's own deck, which took its final value at
 the end of the phase and used one OTA with a 0.3 V step, read 9 ns. Against the final
 value of a phase held for 80 ns, with the DAC's delay, the next stage in place and a
-0.6 V step, the tail dominates. The tail is most likely a pole-zero doublet of the
-cascode boosters, which run at about 10 uA each, but this was not confirmed by a
-separate run. Faster boosters or more OTA current are left to the polishing of the
-OTA, and the row stays open with its best figure.
+0.6 V step, the tail dominates. Its time constant matches that of the transmission gates that return
+the branch plates (failure 7), and the row stays open with its best figure.
 
 6 Non-overlap above the clock budget at ss
 ==========================================
@@ -80,3 +78,21 @@ plan's 0.8 ns. That gap contains the P1D delay, and the plan's own minima (0.4 n
 at ff, 0.2 ns P1D delay) with the kit's spread of delay from ff to ss already exceed
 0.8 ns, so the budget cannot be met as written. P2 stays high for 14.71 ns at ss, above
 its 14.6 ns minimum, which is what the settling budget needs.
+
+7 Transmission gates too weak at mid-rail
+=========================================
+
+In the CI sign-off run the settle bench read 33 to 56 ns at ss, and at ss, -20 C the
+second integrator's step all but vanished. At ss the ratio bench read a 14.6% I-to-Q
+error with fit residuals of 9 to 15 mV, and the mod bench 23.4 dB, against 44.4 dB at
+tt and 45.5 dB at ff. The plates of the self, cross, next-stage and
+quantizer branches switch at VCM = 0.6 V, mid-rail, where both halves of a
+minimum-length transmission gate have little overdrive. A DC sweep of the 4u/8u gate
+that feeds each 1.2 pF output-sampling node (ss and tt models, 1.08 V) gives 7.3 kOhm at
+0.6 V and -20 C and 2.8 kOhm at 85 C on ss, and 2.4 kOhm and 1.3 kOhm on tt. Against
+1.2 pF that is a time constant of 9 ns at ss, -20 C, so the sampled plates never settle,
+and 1.6 to 2.9 ns at typical, which matches the slow tail seen in the settle bench (failure
+5). The plan warned of this for the input-side switches, and the first cut did not
+follow it. The fix is for the next pass on corners: much wider or longer-channel gates
+on the mid-rail nodes, or a boosted drive, sized for 1 kOhm at ss, -20 C and checked for
+charge injection. The rows that it moves stay open until then.

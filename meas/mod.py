@@ -3,13 +3,12 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .records import complex_code, falling_edges, read_table, sample_bits
-from .spectrum import SAMPLE_RATE, MeasurementError, inband
+from .spectrum import SAMPLE_RATE, MeasurementError, inband, run_command
 
 BITS = ("v(yih)", "v(yil)", "v(yqh)", "v(yql)")
 
@@ -56,7 +55,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"mod: {error}")
+    run_command(main, "mod")

@@ -2,12 +2,11 @@
 # plot.py  spectrum plot of a modulator run
 # ---------------------------------------------------------------------------
 import argparse
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from .spectrum import BAND, SAMPLE_RATE, MeasurementError, inband, spectrum
+from .spectrum import BAND, SAMPLE_RATE, MeasurementError, inband, run_command, spectrum
 
 
 def main(argv=None):
@@ -47,7 +46,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"plot: {error}")
+    run_command(main, "plot")

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 
-from .spectrum import MeasurementError
+from .spectrum import MeasurementError, run_command
 
 
 def iq_errors_pct(gains_i, gains_q):
@@ -132,9 +132,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    import sys
-
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"ratio: {error}")
+    run_command(main, "ratio")

@@ -3,13 +3,12 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .records import read_table
-from .spectrum import MeasurementError
+from .spectrum import MeasurementError, run_command
 
 OUTPUTS = ("w1i", "w1q", "w2i", "w2q")
 
@@ -64,7 +63,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"settle: {error}")
+    run_command(main, "settle")

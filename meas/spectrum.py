@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # spectrum.py  Hann spectrum and in-band figures of a complex code
 # ---------------------------------------------------------------------------
+import sys
+
 import numpy as np
 
 SAMPLE_RATE = 32e6
@@ -12,6 +14,14 @@ MAIN_LOBE = 1
 
 class MeasurementError(ValueError):
     pass
+
+
+def run_command(main, name):
+    """Run a post step; a measurement that can't be made exits non-zero with its reason."""
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"{name}: {error}")
 
 
 def hann(length):

@@ -3,13 +3,12 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .records import falling_edges, read_table
-from .spectrum import MeasurementError
+from .spectrum import MeasurementError, run_command
 
 PAIRS = ("xdut.w1i", "xdut.w1q", "xdut.w2i", "xdut.w2q")
 
@@ -62,7 +61,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"startup: {error}")
+    run_command(main, "startup")

@@ -43,12 +43,52 @@ The figures below come from the schematic (no layout yet) and name the run that 
 them. Rows not yet met, and every part not built yet, are listed in signoff/pending,
 which CI prints.
 
-RESULTS_TABLE
+All figures in the first table come from one CI sign-off run (`make test` on a clean
+clone, `signoff run signoff/osaquad.toml`, report in build/signoff/osaquad/report.json),
+simulated from the schematic. Each row holds at tt, ss and ff (ota and settle also at
+-20, 27 and 85 C each); the worst figure is given with its corner.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| ota_gain | >= 60 dB | 62.2 dB (62.2 to 65.5) | ff 85 C | met |
+| ota_pm | >= 55 deg | 81.6 deg | ff -20 C | met |
+| ota_cm_pm | >= 45 deg | 83.7 deg | ff -20 C | met |
+| settling | <= 14 ns | 14.3 to 17.6 ns at tt, 8.5 to 10.5 ns at ff, 33 to 56 ns at ss | tt, ss | missed |
+| iq_ratio | <= 0.1 % | 0.050 % at tt, 0.009 % at ff, 14.6 % at ss | ss | missed |
+| iq_ratio_random | sigma <= 0.25 % | 0.097 % over 30 samples | tt | met |
+| sqnr_tt | >= 40 dB | 44.4 dB | tt | met |
+| sqnr | >= 36 dB | 44.4 dB at tt, 45.5 dB at ff, 23.4 dB at ss | ss | missed |
+| power | <= 11 mW | 2.21 mW | tt | met |
+| startup | <= 2 us | 0.19 us (0.13 us at tt and ff) | ss | met |
+| model_sndr, agreement, lms, reset, flow rows | | not built yet | | open |
+
+The misses at ss and the settling tail at tt have one cause, found after the first cut:
+the transmission gates that return the branch plates to VCM run at mid-rail, where they
+reach 7.3 kOhm at ss and -20 C. They are listed in signoff/pending with their figures.
+
+The same run printed these further figures of the benches.
+
+| figure | value | bench, corner |
+|---|---|---|
+| tail headroom of the OTA input pair (Vds - Vdsat) | 182 to 496 mV, 190 mV at ss -20 C | ota, all |
+| injection weight, I and Q | 0.2502 and 0.2500 LSB | ratio, tt |
+| signal level at the output | -6.15 dBFS | mod, tt |
+| image level (noise in the image band, 256 points) | -17.3 dBc | mod, tt |
+
+The spectrum of the typical run (`make demo`, mod bench at tt, 256-cycle Hann record)
+is shown below.
+
+![spectrum](doc/spectrum.png)
+
+Noise is not part of these figures: ngspice's devices are silent in a transient, so the
+SQNR above is quantization and circuit error only. The estimate of thermal noise from
+.noise and kT/C comes with the model.
 
 ## 3 Use
 
-The project needs `signoff`, the sign-off command of this workplace, on the PATH,
-together with ngspice 45 and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last
+The project needs `signoff`, a sign-off tool, on the PATH, together with ngspice 45 and
+the IHP SG13G2 kit under PDK_ROOT; they come with the machine image and are not
+installed by the project. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
