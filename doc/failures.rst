@@ -27,17 +27,18 @@ within 0.25 V.
 2 Shorted plate pairs dragged the summing nodes to ground
 =========================================================
 
-The first transient with transistor OTAs (typical, 48 cycles) gave 26.5 dB SQNR over
-a 256-cycle record. The integrator recursions fitted from that run were right, but
-the OTA summing nodes sat near 0 V instead of VCMI (0.27 V), the quantizer's summing
-nodes rose to 1.3 to 1.5 V in the sampling phase, and the comparators decided wrongly
-in about half of the cycles. The plates of the self, cross, next-stage and quantizer
-branches were returned by shorting each differential pair in P2. Such a pair floats
-in common mode, so the quantizer's reset to 0.9 V pulled it down every cycle and,
-through the branch capacitors, pulled the integrators' summing nodes with it. Each
-plate now returns to VCM through its own transmission gate in P2. The summing nodes
-then settle to VCMI and the quantizer's common mode stays within 0.1 V of its reset
-level.
+The first whole-modulator transient with transistor OTAs (typical, 288 cycles,
+schematic, trapezoidal integration) gave 26.5 dB SQNR. A 48-cycle run of the same deck
+showed why. The integrator recursions fitted from it were right, but the OTA summing
+nodes sat near 0 V instead of VCMI (0.27 V), the quantizer's summing nodes rose to 1.3
+to 1.5 V in the sampling phase, and the comparators decided wrongly in about half of
+the cycles. The plates of the self, cross, next-stage and quantizer branches were
+returned by shorting each differential pair in P2. Such a pair floats in common mode,
+so the quantizer's reset to 0.9 V pulled it down every cycle and, through the branch
+capacitors, pulled the integrators' summing nodes with it. Each plate now returns to
+VCM through its own transmission gate in P2. In the next 48-cycle run the summing nodes
+settled towards VCMI and the quantizer's common mode stayed within 0.1 V of its reset
+level. Its comparators still erred, which failure 3 explains.
 
 3 Trapezoidal integration flipped comparator decisions
 ======================================================

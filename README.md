@@ -39,14 +39,12 @@ P is a crossing of differential wires.
 
 ## 2 Results
 
-The figures below come from the schematic (no layout yet) and name the run that made
-them. Rows not yet met, and every part not built yet, are listed in signoff/pending,
-which CI prints.
-
-All figures in the first table come from one CI sign-off run (`make test` on a clean
-clone, `signoff run signoff/osaquad.toml`, report in build/signoff/osaquad/report.json),
-simulated from the schematic. Each row holds at tt, ss and ff (ota and settle also at
--20, 27 and 85 C each); the worst figure is given with its corner.
+All figures below come from one CI sign-off run (`make test` on a clean clone, which runs
+`signoff run signoff/osaquad.toml` and leaves build/signoff/osaquad/report.json), and
+are simulated from the schematic, since nothing is drawn yet. Each row is run at tt, ss
+and ff (ota and settle also at -20, 27 and 85 C each), and the worst figure is given
+with its corner. Rows not yet met, and every part not built yet, are listed in
+signoff/pending, which CI prints.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -62,16 +60,16 @@ simulated from the schematic. Each row holds at tt, ss and ff (ota and settle al
 | startup | <= 2 us | 0.19 us (0.13 us at tt and ff) | ss | met |
 | model_sndr, agreement, lms, reset, flow rows | | not built yet | | open |
 
-The misses at ss and the settling tail at tt have one cause, found after the first cut:
-the transmission gates that return the branch plates to VCM run at mid-rail, where they
-reach 7.3 kOhm at ss and -20 C. They are listed in signoff/pending with their figures.
+The misses at ss and the settling tail at tt share a likely cause, found after the first
+cut: the transmission gates that return the branch plates to VCM run at mid-rail, where
+they reach 7.3 kOhm at ss and -20 C. They are listed in signoff/pending with their figures.
 
 The same run printed these further figures of the benches.
 
 | figure | value | bench, corner |
 |---|---|---|
 | tail headroom of the OTA input pair (Vds - Vdsat) | 182 to 496 mV, 190 mV at ss -20 C | ota, all |
-| injection weight, I and Q | 0.2502 and 0.2500 LSB | ratio, tt |
+| injection weight, I and Q (share of the DAC step) | 0.2502 and 0.2500 | ratio, tt |
 | signal level at the output | -6.15 dBFS | mod, tt |
 | image level (noise in the image band, 256 points) | -17.3 dBc | mod, tt |
 
