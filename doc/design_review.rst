@@ -206,8 +206,9 @@ gain-boosted OTAs hold 228. The per-bench times of the CI run are recorded in se
 
 The table below gives the wall-clock time of each bench run in the CI sign-off run
 (`make test` on a clean clone, 8 cores, eight runs at a time), from the times of the
-files in each run folder. The whole run took 38 min of wall-clock time and 216
-CPU-minutes, over the 30-minute aim.
+files in each run folder. That run took 38 min of wall-clock time and 216 CPU-minutes,
+and a second CI run of the same circuits took 44 min and 247 CPU-minutes, both over the
+30-minute aim.
 
 .. list-table::
    :header-rows: 1
