@@ -63,7 +63,7 @@ which doubled the CPU time of every bench. Each control section now ends with
 5 Integrator settling misses 14 ns at typical
 =============================================
 
-The settle bench (typical, `signoff sim` at -20, 27 and 85 C) gives 14.3 to 17.6 ns
+The settle bench (typical, schematic, `signoff sim` at -20, 27 and 85 C) gives 14.3 to 17.6 ns
 against 14 ns. The output follows a main time constant near 1.7 ns, then a slower tail
 near 2.2 ns from about 0.7% down. The OTA's own deck, which took its final value at
 the end of the phase and used one OTA with a 0.3 V step, read 9 ns. Against the final
@@ -74,7 +74,7 @@ the branch plates (failure 7), and the row stays open with its best figure.
 6 Non-overlap above the clock budget at ss
 ==========================================
 
-The clock generator's bench gives a P1-to-P2 gap of 1.11 ns at ss, -20 C, over the
+The clock generator's bench (its own runs at each corner, schematic) gives a P1-to-P2 gap of 1.11 ns at ss, -20 C, over the
 plan's 0.8 ns. That gap contains the P1D delay, and the plan's own minima (0.4 ns gap
 at ff, 0.2 ns P1D delay) with the kit's spread of delay from ff to ss already exceed
 0.8 ns, so the budget cannot be met as written. P2 stays high for 14.71 ns at ss, above
