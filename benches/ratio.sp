@@ -80,8 +80,9 @@ VTQS    TQS 0 pwl(0 0 192n 0 192.2n {vddd} 223.25n {vddd} 223.45n 0 254.5n 0 254
 * TEN rises before cycle 4
 VTENS   TENS 0 pwl(0 0 124n 0 124.2n {vddd})
 
-* charge gains to 0.01% need a tighter tolerance than the whole-modulator runs
-.option reltol=1e-4
+* Looser than the default truncation control. At tt the fitted I-to-Q errors moved
+* by 0.002% against reltol=1e-4 with default truncation, at a fifth of the CPU time.
+.option reltol=2e-3 trtol=40
 .tran 0.2n 817n 0 1n
 
 .control

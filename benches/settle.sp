@@ -46,8 +46,9 @@ VTEN    TEN 0 0
 VTI     TI 0 0
 VTQ     TQ 0 0
 
-* 0.1% settling needs a tighter tolerance than the whole-modulator runs
-.option reltol=1e-4
+* The whole-modulator tolerances. At tt the settling time moved by 0.14 ns against
+* reltol=1e-4 with default truncation, at under half the CPU time.
+.option reltol=1e-3 trtol=20
 .tran 0.1n 350n 0 0.2n
 
 .control

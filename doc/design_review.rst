@@ -198,8 +198,89 @@ the shell's `time` around `signoff sim`, which includes the tool's own start-up.
 
 The whole-modulator run misses its 10-minute aim by a factor of two. Its cost is set by
 the time points that every clock and comparator edge needs under Gear integration
-(failure 3 of the design failures), times about 470 transistors, of which the four
-gain-boosted OTAs hold 228. The per-bench times of the CI run are recorded in section 4.
+(failure 3 of the design failures), times 596 transistors, of which the four
+gain-boosted OTAs hold 228. A profile of a short run put about two thirds of the CPU
+time in the PSP model's evaluation. At the committed tolerances a cycle takes about 120
+accepted time points, 95 of them in the 2 ns after each CLK edge, where the clock
+phases, the comparators and the DAC switch one after another 40 ps apart. The per-bench
+times of the CI run are recorded in section 4.
+
+3.1 Simulator tolerances
+------------------------
+
+The tolerances of each transistor bench were compared at tt, schematic. Each run below
+is a copy of the deck that `signoff sim` wrote, with only its option and step lines
+edited, run by ngspice directly. CPU times are ngspice's own analysis time with four to
+six such runs sharing the machine, so they read 10 to 20% above a lone run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 14 36
+
+   * - bench
+     - tolerances
+     - CPU time
+     - figures
+   * - ratio
+     - reltol 1e-4, default truncation (before)
+     - 209 s
+     - I-to-Q error 0.0500%, DAC 0.0203%
+   * - ratio
+     - reltol 1e-3, trtol 20
+     - 66 s
+     - 0.0540%, 0.0201%
+   * - ratio
+     - reltol 2e-3, trtol 40 (committed)
+     - 43 s
+     - 0.0511%, 0.0222%
+   * - ratio
+     - reltol 5e-3, trtol 40
+     - 35 s
+     - 0.0573%, 0.0170%
+   * - settle
+     - reltol 1e-4, default truncation (before)
+     -
+     - 15.60 ns
+   * - settle
+     - reltol 1e-4, trtol 20
+     - 153 s
+     - 15.50 ns
+   * - settle
+     - reltol 1e-3, trtol 20 (committed)
+     - 71 s
+     - 15.46 ns
+   * - settle
+     - reltol 2e-3, trtol 40
+     - 52 s
+     - 15.57 ns
+   * - mod, 288 cycles
+     - reltol 1e-3, trtol 20, 1 ns step limit (committed)
+     - 21 min (section 3)
+     - SQNR 44.4 dB
+   * - mod, 288 cycles
+     - reltol 1e-3, trtol 40, 2 ns step limit
+     - 14.8 min
+     - 43.5 dB
+   * - mod, 288 cycles
+     - reltol 2e-3, trtol 40, 2 ns step limit
+     - 11.5 min
+     - 38.3 dB
+   * - mod, 288 cycles
+     - the same with KLU
+     - 11.0 min
+     - 41.4 dB
+
+The ratio bench has no comparator and keeps its I-to-Q errors within 0.002% of the tight
+run at a fifth of the time, so it runs at reltol 2e-3 and trtol 40. The settle bench
+carries the quantizers as loads and runs at the whole-modulator tolerances. The
+whole-modulator runs keep their tolerances, for two reasons. Their SQNR moved by 6 dB
+with the tolerances alone, which the comparator's missed decisions explain (failure 8 of
+the design failures), so a looser setting would draw a new figure rather than a faster
+copy of the same one. And five runs at reltol 2e-3 or 3e-3 with trtol 40 and a 2 ns step
+limit stopped with "timestep too small" at a comparator firing or at P2's rising edge:
+one of the committed circuit (33 cycles, reltol 3e-3, KLU) and four with trial changes to
+the comparator or its clock. The 10-minute aim for a whole-modulator transient therefore
+stays unmet until the quantizer holds its input through the decision.
 
 4 Run times of the CI sign-off run
 ==================================
