@@ -97,3 +97,34 @@ and 1.6 to 2.9 ns at typical, which matches the slow tail seen in the settle ben
 follow it. The fix is for the next pass on corners: much wider or longer-channel gates
 on the mid-rail nodes, or a boosted drive, sized for 1 kOhm at ss, -20 C and checked for
 charge injection. The rows that it moves stay open until then.
+
+8 Comparators miss decisions after their input is gone
+======================================================
+
+The decide bench (the mod bench's run at tt with the quantizer's summing nodes and
+sampled plates saved) reads each summing-node difference 20 ps before the comparator
+clock rises and sets it against the decision. A fit of that difference to the sampled X,
+W1 and W2 returns the intended weights 2 : 7.00 : 7.99 and thresholds of 30.6 mV with
+0.13 mV of residual, so the summing network is right. Yet 2.7 to 4.7% of the decisions
+go against the sign of their input, with margins up to 7.6 mV, and 82 to 100% of those
+repeat the previous cycle's decision.
+
+The input does not live long enough. P2 rises 0.70 ns after the comparator fires and
+resets the summing nodes to VREFP, and P2D then returns the shared sampled nodes, the X
+plates and the threshold plates to VCM. The comparator's first stage also kicks the
+floating summing nodes. They rise from the 0.9 V reset level to 1.08 V while the
+comparator resets during P1, and fall to 0.56 V within 0.7 ns of firing, which slows the
+input pair near threshold. A decision still open when the input is erased leaves the SR
+latch holding its old value. The plan's budget of 1.2 ns at ss for decision, latch and DAC
+drive cannot fit into one non-overlap gap.
+
+The misses also make the SQNR depend on numerical noise. Copies of the same run with
+other tolerances gave 38.3 to 45.0 dB (design review record, section 3.1), and with
+reltol 2e-3 the misses rose to 6 to 9% with margins up to 42 mV. Moving the summing reset
+alone to P2D did not lower them, since P2D erases the input as well.
+
+The fix changes the quantizer's timing in the plan, so it waits for its own review (design
+review record, section 5). The quantizer needs plates of its own for W1 and W2 and a reset
+phase that starts after the decision is latched, and a comparator that decides within
+that window with its kick included. Until then the typical SQNR row is met by a figure that
+sits in this spread.

@@ -24,7 +24,7 @@ LOOK_AHEAD = 20e-12
 
 
 def columns():
-    names = {"time", "v(clk)", "v(xdut.ckc)"}
+    names = {"time", "v(clk)", "v(xdut.ckc)", "v(xdut.p2)"}
     for positive, negative, sampled, first, second, bit in COMPARATORS.values():
         names |= {f"v({positive})", f"v({negative})", f"v({sampled}p)", f"v({sampled}n)", f"v({bit})"}
         names |= {f"v({node})" for node in first + second}
@@ -77,6 +77,14 @@ def judge(margin, decision, x, first, second):
     }
 
 
+def common_mode(time, positive, negative, instants, window=0.7e-9, points=15):
+    """Mean common mode of a node pair just before the instants, and its lowest mean over the window after."""
+    middle = (np.asarray(positive) + np.asarray(negative)) / 2
+    before = float(np.mean(np.interp(instants - LOOK_AHEAD, time, middle)))
+    lowest = min(float(np.mean(np.interp(instants + offset, time, middle))) for offset in np.linspace(0, window, points))
+    return before, lowest
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="comparator decisions against the quantizer's inputs")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
@@ -94,6 +102,12 @@ def main(argv=None):
     fired, read = fired[arguments.lead:], read[arguments.lead:]
     instants = fired - LOOK_AHEAD
 
+    resets = rising_edges(time, table["v(xdut.p2)"], supply / 2)
+    following = np.searchsorted(resets, fired)
+    if np.any(following >= resets.size):
+        raise MeasurementError("a comparator firing has no P2 edge after it")
+    print(f"reset_after_ns = {np.median(resets[following] - fired) * 1e9:.3f}")
+
     def difference(positive, negative):
         return np.interp(instants, time, table[f"v({positive})"] - table[f"v({negative})"])
 
@@ -101,6 +115,8 @@ def main(argv=None):
     for name, (positive, negative, sampled, first, second, bit) in COMPARATORS.items():
         figures = judge(difference(positive, negative), sample_bits(time, table[f"v({bit})"], read, supply),
                         difference(f"{sampled}p", f"{sampled}n"), difference(*first), difference(*second))
+        figures["summing_cm_v"], figures["summing_cm_low_v"] = common_mode(
+            time, table[f"v({positive})"], table[f"v({negative})"], fired)
         for figure, value in figures.items():
             print(f"{figure}_{name} = {value:.3f}")
         pooled.append(figures["against_pct"])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas import decisions
-from meas.decisions import firings, judge
+from meas.decisions import common_mode, firings, judge
 from meas.spectrum import MeasurementError
 
 PERIOD = 31.25e-9
@@ -109,3 +109,11 @@ def test_missing_column_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="does not exist"):
         decisions.main([str(tmp_path), "--supply", "1.2"])
+
+
+def test_common_mode_before_and_lowest_after_firing():
+    time = np.linspace(0, 10e-9, 10001)
+    dip = np.where((time > 5e-9) & (time < 5.5e-9), -0.4, 0.0)
+    before, lowest = common_mode(time, 1.0 + 0.05 + dip, 1.0 - 0.05 + dip, np.array([5e-9]))
+    assert before == pytest.approx(1.0)
+    assert lowest == pytest.approx(0.6)
