@@ -12,7 +12,7 @@ osaquad design review record
 The plan was read against the specification before design work, and each finding
 was worked as a concrete failing case. The table below gives each finding, its
 severity, the fix now in the design or the reason for none, and the run that covers
-it. Runs named "this issue" are part of the sign-off configuration today; the others
+it. Runs marked "in sign-off" are part of the sign-off configuration today; the others
 name the later part that will carry them and stand in the open-item list until then.
 
 .. list-table::
@@ -39,7 +39,7 @@ name the later part that will carry them and stand in the open-item list until t
      - high
      - The injection unit is a unit of the DAC's own array, switched between the
        DAC's own reference lines (dac.sp), so the DAC gain applies to Y + T/4.
-     - The ratio bench prints the injection weight of each path (this issue); the
+     - The ratio bench prints the injection weight of each path (in sign-off); the
        model test of T-path against error-path taps (model, not built yet).
    * - DR-3
      - At ss, 1.08 V, 85 C with wcs capacitors a loop sized for 100 MHz at typical
@@ -48,7 +48,7 @@ name the later part that will carry them and stand in the open-item list until t
      - Loop unity-gain frequency of at least 124 MHz there, and the sampling-phase
        load budgeted.
      - Row settling at every corner and temperature: the settle bench drives the
-       largest step with the next stage in place (this issue); extracted cint1 later.
+       largest step with the next stage in place (in sign-off); extracted cint1 later.
    * - DR-4
      - With the switches frozen, each summing node and the CMFB control node touch
        only capacitors and gates, so the AC bench has no operating point.
@@ -56,7 +56,7 @@ name the later part that will carry them and stand in the open-item list until t
      - Bench-only 100 GOhm paths to VCMI and to the CMFB level of a transient of the
        same deck, the operating point printed, loop gain read from a probe.
      - Rows ota_gain, ota_pm, ota_cm_pm; the ota bench prints its operating point
-       (this issue).
+       (in sign-off).
    * - DR-5
      - Uncorrelated model and transistor runs of 256 cycles differ by more than 3 dB
        in 20 to 33% of records by chance.
@@ -80,21 +80,21 @@ name the later part that will carry them and stand in the open-item list until t
      - medium
      - TEN low in the mod, startup, model and agreement runs; calibration in the
        foreground with the input at VCM.
-     - The mod bench runs with TEN low (this issue).
+     - The mod bench runs with TEN low (in sign-off).
    * - DR-9
      - At ss, -20 C, 1.08 V a PMOS pair at gm/Id near 6 leaves the tail in triode.
      - medium
      - VCMI at most 0.3 V, gm/Id of at least 15, VCMI + abs(Vgs) + Vdsat of the tail
        below 0.95 V.
-     - The ota bench prints the tail headroom at every corner and temperature (this
-       issue).
+     - The ota bench prints the tail headroom at every corner and temperature (in
+       sign-off).
    * - DR-10
      - Three corners of the long transients and a fault rerun come to about
        100 CPU-minutes.
      - medium
      - A 32-cycle run at ss is timed first; faults aim at the short benches; start-up
        simulates at most 2.5 us.
-     - Section 3 below (this issue).
+     - Section 3 below (in sign-off).
    * - DR-11
      - The averaged LMS tap spread leaves about 2.6 sigma on each of 20 taps.
      - low
@@ -106,7 +106,7 @@ name the later part that will carry them and stand in the open-item list until t
        worst, close to the 40 dB row.
      - low
      - The tone phase is zero at the first recorded sample and is never tuned.
-     - Row sqnr_tt (this issue); a model sweep over phase (model, not built yet).
+     - Row sqnr_tt (in sign-off); a model sweep over phase (model, not built yet).
 
 2 Second review of the plan
 ===========================
@@ -150,8 +150,8 @@ entered below with its outcome in this design.
        with the code Y[n] decided at the end of that sampling phase, and the logic adds
        T[n]/4 to Y[n].
      - The ratio bench runs with TEN high and fits T[n] against Y[n] in the same cycle;
-       it prints each path's injection weight, whose sign shows the polarity (this
-       issue). The alignment at the summed code waits for the self-test logic.
+       it prints each path's injection weight, whose sign shows the polarity (in
+       sign-off). The alignment at the summed code waits for the self-test logic.
    * - R2-4
      - A settling bench that takes its final value at the end of the phase hides slow
        settling: a 2.5 ns time constant reads below 14 ns against that value although
@@ -159,7 +159,7 @@ entered below with its outcome in this design.
      - medium
      - The settle bench holds CLK low for 80 ns in the measured cycle and takes the
        final value 60 ns after P2 rises.
-     - Row settling (this issue).
+     - Row settling (in sign-off).
    * - R2-5
      - Nothing keeps the agreement runs code-locked, so delta_db is largely chance and a
        model 3 dB wrong passes about half the time.
@@ -282,43 +282,141 @@ one of the committed circuit (33 cycles, reltol 3e-3, KLU) and four with trial c
 the comparator or its clock. The 10-minute aim for a whole-modulator transient therefore
 stays unmet until the quantizer holds its input through the decision.
 
+The truncation tolerance of the whole-modulator run (R3-8) was checked with a copy of the
+decide bench's deck at tt, once at trtol 20 (committed) and once at ngspice's default of
+7, which took 38 CPU-minutes with the machine shared. The SQNR moved from 44.4 to 44.0
+dB. The codes agree for the first 28 recorded cycles and then part, so 53% of the 256
+recorded cycles agree on both paths (70% on I, 74% on Q). The comparators' missed
+decisions are 4.3% of the firings against 4.0%, with worst margins of 7.1 and 7.6 mV, so
+they belong to the circuit and not to the tolerance.
+
 4 Run times of the CI sign-off run
 ==================================
 
-The table below gives the wall-clock time of each bench run in the CI sign-off run
-(`make test` on a clean clone, 8 cores, eight runs at a time), from the times of the
-files in each run folder. That run took 38 min of wall-clock time and 216 CPU-minutes,
-and a second CI run of the same circuits took 44 min and 247 CPU-minutes, both over the
-30-minute aim.
+The table below gives the wall-clock time of each bench run in the CI sign-off run of
+this circuit (`.ci/run` on a clean clone, 8 cores, eight runs at a time), from the times
+of the files in each run folder, beside the budget of the plan (architecture, section 7).
+The run took 29 min of wall-clock time and 130 CPU-minutes. For its first 14 minutes one
+other single-thread simulation shared the machine. The first CI runs of this circuit took
+38 and 44 min and 216 and 247 CPU-minutes, before the ratio and settle benches were
+loosened.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 15 30 20
+   :widths: 16 10 22 16 20
 
    * - bench
      - runs
      - each
      - sum
+     - budget
    * - ota
      - 9
-     - 0.7 to 0.8 min
-     - 6.7 min
+     - 0.8 to 0.9 min
+     - 7.8 min
+     - 6 min
    * - settle
      - 9
-     - 2.8 to 3.6 min
-     - 28.5 min
+     - 1.2 to 1.4 min
+     - 11.5 min
+     - 14 min
    * - ratio
      - 33
-     - 2.8 to 3.7 min
-     - 105.9 min
+     - 0.6 to 0.9 min
+     - 25.7 min
+     - 31 min
    * - mod
      - 3
-     - 18.9 to 21.0 min
-     - 60.2 min
+     - 21.8 to 23.7 min
+     - 69.1 min
+     - 36 min
    * - startup
      - 3
      - 5.1 to 5.6 min
-     - 15.8 min
+     - 16.1 min
+     - 9 min
 
-The 30 mismatch samples of the ratio bench take half of the CPU time, and the three
-whole-modulator runs set the wall-clock time, since the tool starts them last.
+signoff starts the runs in the order of the locked rows, so the three whole-modulator
+runs begin about 5 min in and set the wall-clock time. The ratio and settle benches are
+within their budgets. The whole-modulator and start-up runs are not, and with the model,
+the logic, the layout and the faults still to come the total would pass 150 CPU-minutes.
+The whole-modulator transient is the item to cut (section 3.1).
+
+5 Review of a proposed quantizer change
+=======================================
+
+The missed comparator decisions (failure 8 of the design failures) led to a proposed
+change of the plan's quantizer timing, reviewed before any design work by a reviewer who
+had no part in it. The proposal added a late reset phase P2R from the clock generator for
+the quantizers only, gave each quantizer transmission gates and plates of its own for W1
+and W2, and replaced the comparator by a StrongARM latch with a 2 ns decision budget at
+ss. The reviewer worked by reading, by a numpy model of the plan's loop and by short
+single-block ngspice runs (switch sweeps, the clock generator with P2R, half circuits of
+the sampling phase, one comparator's kick on an 18-unit summing node, a 24-cycle partial
+run for CPU time); the whole modulator was not simulated. The change is not accepted as
+written. The findings are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - label
+     - failing case
+     - severity
+     - required fix
+     - covered by
+   * - Q-1
+     - With the new W-plate gates sized like the present 4u/8u output-sampling gates,
+       the sampled integrator error when P1 falls is 14.6% for cint1 and 10.1% for cint2
+       at ss, 1.08 V, -20 C (23% with today's shared plates), and 0.078% and 0.42% at tt.
+       A smaller gate leaves cint1 at 0.25% at tt, because its slow charge pulls W through
+       the OTA's closed-loop output resistance.
+     - high
+     - Sizes or a bootstrapped drive for the 16 new gates under the same rule as the
+       shared gates (R3-1), PMOS fingers of 8u or less.
+     - The switch bench with the new gates; the R3-5 sampled-error row on the split load
+       at every corner, read when P1 falls.
+   * - Q-2
+     - At ss, -20 C, P2D rises 1.33 ns after the comparator fires. A 2 ns decision
+       connects the DAC plates to the old level first and moves a full-scale correction
+       0.8 ns later than the plan allows.
+     - medium
+     - Decision, SR latch and DAC drive within 1.33 ns of firing at ss, or a settling
+       budget recomputed with the later step; timing and port tables updated.
+     - Row settling with DAC bits timed from the comparator bench (R3-4); firing-to-plate
+       delay for 1 mV at ss at both temperatures.
+   * - Q-3
+     - The proposal kept the 0.9 V reset level and named no input pair. A PMOS pair of
+       40u/0.5u on a summing node reset near VREFN rose only 30 mV in 0.3 ns after
+       firing and kept 0.92 mV of a 1 mV input, against a 35 mV fall for today's NMOS
+       first stage.
+     - medium
+     - A PMOS input pair with an NMOS reset switch to VREFN on P2R.
+     - The comparator bench driven from the summing network, offset sigma over 30
+       samples and decision time at ss.
+   * - Q-4
+     - The change adds 40 transistors (6.7%) and no time points, so the whole-modulator
+       run grows from 21 to about 22.4 CPU-minutes against 10.
+     - medium
+     - No net growth of devices, for example a StrongARM with a NAND SR latch of about 20
+       devices against 30 today.
+     - The 32-cycle ss timing of DR-10 again, and per-bench CPU times (R3-7).
+   * - Q-5
+     - Widening all W gates fourfold puts about 680 fF of gate on P1D and P1DB and cuts
+       the delayed-phase gap at ff to 0.41 ns, yet still misses 0.1% at ss.
+     - low
+     - Meet R3-1 by bootstrapping rather than width, or budget the drivers and gap.
+     - The clkgen bench with the changed gate loads at ff and ss.
+   * - Q-6
+     - The plan's switch-order rule, timing table, block table, the cint1 and cint2 load
+       comments, the decide bench and the settle rig still assume shared plates.
+     - low
+     - Update them together with the netlists.
+     - The decide bench rerun on the changed netlist.
+
+The reviewer found these parts sound. P2R, made by a delay of 1.96 to 3.38 ns over the
+corners, ends 0.79 to 1.29 ns before the next P1D and holds the comparator's input for
+2.55 ns at ff and 4.31 ns at ss, -20 C. The shorter reset leaves residues that cost 0.16 dB
+in the loop model. The new gates' charge injection changes the summing weights by 1.3 to
+3.6%, which the loop shapes, and it cannot reach the integrators because their right
+plates open first. No device sees more than the supply.

@@ -63,8 +63,9 @@ which doubled the CPU time of every bench. Each control section now ends with
 5 Integrator settling misses 14 ns at typical
 =============================================
 
-The settle bench (typical, schematic, `signoff sim` at -20, 27 and 85 C) gives 14.3 to 17.6 ns
-against 14 ns. The output follows a main time constant near 1.7 ns, then a slower tail
+The settle bench (typical, schematic, `signoff sim` at -20, 27 and 85 C) gave 14.3 to 17.6 ns
+against 14 ns, and 14.1 to 17.6 ns in the latest CI sign-off run at the whole-modulator
+tolerances. The output follows a main time constant near 1.7 ns, then a slower tail
 near 2.2 ns from about 0.7% down. The OTA's own deck, which took its final value at
 the end of the phase and used one OTA with a 0.3 V step, read 9 ns. Against the final
 value of a phase held for 80 ns, with the DAC's delay, the next stage in place and a
@@ -83,7 +84,7 @@ its 14.6 ns minimum, which is what the settling budget needs.
 7 Transmission gates too weak at mid-rail
 =========================================
 
-In the CI sign-off run the settle bench read 33 to 56 ns at ss, and at ss, -20 C the
+In the first CI sign-off run the settle bench read 33 to 56 ns at ss, and at ss, -20 C the
 second integrator's step all but vanished. At ss the ratio bench read a 14.6% I-to-Q
 error with fit residuals of 9 to 15 mV, and the mod bench 23.4 dB, against 44.4 dB at
 tt and 45.5 dB at ff. The plates of the self, cross, next-stage and
@@ -96,13 +97,14 @@ and 1.6 to 2.9 ns at typical, which matches the slow tail seen in the settle ben
 5). The plan warned of this for the input-side switches, and the first cut did not
 follow it. The fix is for the next pass on corners: much wider or longer-channel gates
 on the mid-rail nodes, or a boosted drive, sized for 1 kOhm at ss, -20 C and checked for
-charge injection. The rows that it moves stay open until then.
+charge injection. The rows that it moves stay open until then. The latest CI sign-off run
+read 33.0 to 44.5 ns of settling, 15.0% of I-to-Q error and 23.4 dB at ss.
 
 8 Comparators miss decisions after their input is gone
 ======================================================
 
-The decide bench (the mod bench's run at tt with the quantizer's summing nodes and
-sampled plates saved) reads each summing-node difference 20 ps before the comparator
+The decide bench (`signoff sim` at tt, schematic: the mod bench's run with the
+quantizer's summing nodes and sampled plates saved) reads each summing-node difference 20 ps before the comparator
 clock rises and sets it against the decision. A fit of that difference to the sampled X,
 W1 and W2 returns the intended weights 2 : 7.00 : 7.99 and thresholds of 30.6 mV with
 0.13 mV of residual, so the summing network is right. Yet 2.7 to 4.7% of the decisions

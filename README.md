@@ -39,30 +39,39 @@ P is a crossing of differential wires.
 
 ## 2 Results
 
-All figures below come from one CI sign-off run (`make test` on a clean clone, which runs
-`signoff run signoff/osaquad.toml` and leaves build/signoff/osaquad/report.json), and
-are simulated from the schematic, since nothing is drawn yet. Each row is run at tt, ss
-and ff (ota and settle also at -20, 27 and 85 C each), and the worst figure is given
-with its corner. Rows not yet met, and every part not built yet, are listed in
-signoff/pending, which CI prints.
+All figures below come from one CI sign-off run (`.ci/run` on a clean clone, 8 cores,
+which runs `signoff run signoff/osaquad.toml` and leaves
+build/signoff/osaquad/report.json), and are simulated from the schematic, since nothing is
+drawn yet. Each row is run at tt, ss and ff (ota and settle also at -20, 27 and 85 C
+each), and the worst figure is given with its corner. Rows not yet met, and every part
+not built yet, are listed in signoff/pending, which CI prints.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
 | ota_gain | >= 60 dB | 62.2 dB (62.2 to 65.5) | ff 85 C | met |
-| ota_pm | >= 55 deg | 81.6 deg | ff -20 C | met |
-| ota_cm_pm | >= 45 deg | 83.7 deg | ff -20 C | met |
-| settling | <= 14 ns | 14.3 to 17.6 ns at tt, 8.5 to 10.5 ns at ff, 33 to 56 ns at ss | tt, ss | missed |
-| iq_ratio | <= 0.1 % | 0.050 % at tt, 0.009 % at ff, 14.6 % at ss | ss | missed |
-| iq_ratio_random | sigma <= 0.25 % | 0.097 % over 30 samples | tt | met |
+| ota_pm | >= 55 deg | 81.6 deg (81.6 to 95.8) | ff -20 C | met |
+| ota_cm_pm | >= 45 deg | 83.7 deg (83.7 to 87.0) | ff -20 C | met |
+| settling | <= 14 ns | 14.1 to 17.6 ns at tt, 8.6 to 10.5 ns at ff, 33.0 to 44.5 ns at ss, none at ss -20 C | tt, ss | missed |
+| iq_ratio | <= 0.1 % | 0.051 % at tt, 0.015 % at ff, 15.0 % at ss | ss | missed |
+| iq_ratio_random | sigma <= 0.25 % | 0.096 % over 30 samples | tt | met |
 | sqnr_tt | >= 40 dB | 44.4 dB | tt | met |
 | sqnr | >= 36 dB | 44.4 dB at tt, 45.5 dB at ff, 23.4 dB at ss | ss | missed |
 | power | <= 11 mW | 2.21 mW | tt | met |
-| startup | <= 2 us | 0.19 us (0.13 us at tt and ff) | ss | met |
+| startup | <= 2 us | 0.19 us (0.12 us at tt and ff) | ss | met |
 | model_sndr, agreement, lms, reset, flow rows | | not built yet | | open |
 
-The misses at ss and the settling tail at tt share a likely cause, found after the first
-cut: the transmission gates that return the branch plates to VCM run at mid-rail, where
-they reach 7.3 kOhm at ss and -20 C. They are listed in signoff/pending with their figures.
+The misses at ss and the settling tail at tt share a likely cause: the transmission gates
+that return the branch plates to VCM run at mid-rail, where they reach 7.3 kOhm at ss and
+-20 C. They are listed in signoff/pending with their figures.
+
+The typical SQNR is met, but by a figure that depends on the simulator's numerical noise.
+The comparators miss about 4% of their decisions at tt, because the quantizer's input is
+erased 0.70 ns after they fire (decide bench, typical, design failure 8), and copies of
+the same run at other tolerances gave 38.3 to 45.0 dB. The plan's loop with ideal blocks
+gives 49.3 dB on the same record ("Design review of the osaquad plan", section "Review of
+the first circuit", R3-6).
+The fix changes the quantizer's timing, and its review is recorded in
+doc/design_review.rst.
 
 The same run printed these further figures of the benches.
 
@@ -72,6 +81,10 @@ The same run printed these further figures of the benches.
 | injection weight, I and Q (share of the DAC step) | 0.2502 and 0.2500 | ratio, tt |
 | signal level at the output | -6.15 dBFS | mod, tt |
 | image level (noise in the image band, 256 points) | -17.3 dBc | mod, tt |
+
+The CI run took 29 min of wall-clock time and 130 CPU-minutes. Each whole-modulator
+transient takes 22 to 24 CPU-minutes, above the 10-minute aim (doc/design_review.rst,
+section 3).
 
 The spectrum of the typical run (`make demo`, mod bench at tt, 256-cycle Hann record)
 is shown below.
@@ -102,7 +115,7 @@ the pending list.
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file: clkgen, bias, ota, cint1, cint2, strongarm, quant, dac and the top osaquad |
-| benches/ | ngspice decks: ota, settle, ratio, mod, startup, and block benches for the clock generator and comparator |
+| benches/ | ngspice decks: ota, settle, ratio, mod, startup, and design benches for the clock generator, the comparator and the comparator decisions in the loop (decide) |
 | meas/ | numpy measurements read by the benches' post steps |
 | tests/ | pytest tests of the measurements |
 | signoff/ | the configuration, the locked limits and the pending list |
