@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .records import falling_edges, read_table, sample_bits
-from .settle import rising_edges
+from .records import falling_edges, read_table, rising_edges, sample_bits
 from .spectrum import MeasurementError, run_command
 
 # comparator: summing nodes, sampled X plates, W1 and W2 plates (P side, N side), output bit
@@ -96,7 +95,7 @@ def main(argv=None):
         parser.error("give the run folder and the digital supply (or run under signoff)")
 
     supply = float(arguments.supply)
-    table = read_table(Path(arguments.folder) / "decide.dat", ("time", *[name for name in columns() if name != "time"]))
+    table = read_table(Path(arguments.folder) / "decide.dat", columns())
     time = table["time"]
     fired, read = firings(time, table["v(xdut.ckc)"], table["v(clk)"], supply, arguments.period)
     fired, read = fired[arguments.lead:], read[arguments.lead:]

@@ -40,6 +40,14 @@ def read_table(path, columns):
     return {name: table[:, names.index(name)] for name in columns}
 
 
+def rising_edges(time, signal, level):
+    """Times at which the signal rises through the level, interpolated."""
+    above = signal > level
+    places = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - signal[places]) / (signal[places + 1] - signal[places])
+    return time[places] + fraction * (time[places + 1] - time[places])
+
+
 def falling_edges(time, clock, level):
     """Times at which the clock falls through the level, interpolated."""
     above = clock > level

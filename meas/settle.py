@@ -7,17 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .records import read_table
+from .records import read_table, rising_edges
 from .spectrum import MeasurementError, run_command
 
 OUTPUTS = ("w1i", "w1q", "w2i", "w2q")
-
-
-def rising_edges(time, signal, level):
-    above = signal > level
-    places = np.flatnonzero(~above[:-1] & above[1:])
-    fraction = (level - signal[places]) / (signal[places + 1] - signal[places])
-    return time[places] + fraction * (time[places + 1] - time[places])
 
 
 def settling(time, value, start, hold, accuracy):

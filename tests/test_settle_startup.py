@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from meas.settle import rising_edges, settling
+from meas.records import rising_edges
+from meas.settle import settling
 from meas.spectrum import MeasurementError
 from meas.startup import last_excursion
 
