@@ -280,7 +280,7 @@ copy of the same one. And five runs at reltol 2e-3 or 3e-3 with trtol 40 and a 2
 limit stopped with "timestep too small" at a comparator firing or at P2's rising edge:
 one of the committed circuit (33 cycles, reltol 3e-3, KLU) and four with trial changes to
 the comparator or its clock. The 10-minute aim for a whole-modulator transient therefore
-stays unmet until the quantizer holds its input through the decision.
+stays unmet, and section 3.2 gives the later attempts.
 
 The truncation tolerance of the whole-modulator run (R3-8) was checked with a copy of the
 decide bench's deck at tt, once at trtol 20 (committed) and once at ngspice's default of
@@ -289,6 +289,19 @@ dB. The codes agree for the first 28 recorded cycles and then part, so 53% of th
 recorded cycles agree on both paths (70% on I, 74% on Q). The comparators' missed
 decisions are 4.3% of the firings against 4.0%, with worst margins of 7.1 and 7.6 mV, so
 they belong to the circuit and not to the tolerance.
+
+3.2 Later attempts on the CPU aim
+---------------------------------
+
+Three attempts on the whole-modulator CPU time are recorded with their figures in the design
+failures, 9 to 11. Looser tolerances either moved the SQNR or stopped runs with "timestep
+too small" (the mod run at ff at reltol 2e-3, trtol 20 and a 2 ns step limit among them),
+KLU and device bypass saved nothing at the committed tolerances, and a StrongARM trial that
+was to decide before its input is erased failed in the loop at the same cost a time point.
+About 88% of the analysis time is device evaluation at about 117 time points a cycle, so the
+aim needs fewer devices evaluated a point or fewer points a clock edge, which is a change of
+the plan's blocks. The aim stays on the open-item list (mod_transient_cpu) with its best
+figure, 21.8 CPU-minutes, and the mod bench keeps its tolerances.
 
 4 Run times of the CI sign-off run
 ==================================

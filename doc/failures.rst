@@ -130,3 +130,87 @@ review record, section 5). The quantizer needs plates of its own for W1 and W2 a
 phase that starts after the decision is latched, and a comparator that decides within
 that window with its kick included. Until then the typical SQNR row is met by a figure that
 sits in this spread.
+
+9 A StrongARM trial lost its decisions to its own kick
+======================================================
+
+A StrongARM comparator was tried in place of the double-tail latch, as the plan names it:
+a PMOS pair of 64u/0.35u on a 24u tail, cross-coupled pairs of 6u/0.15u (PMOS) and
+4u/0.2u (NMOS), inverters and a NAND SR latch, 23 devices against 30. The summing nodes
+were reset to VREFN by an NMOS switch in P2, and the comparator clock became CKCB = P1 or
+CLK, from a NAND in the clock generator. Alone, on the strongarm bench at tt (1 mV,
+700 fF inputs through 2 kOhm), it decided every cycle in 588 ps with a 121 mV common-mode
+kick. An SR latch of two NOR gates on the latch nodes had decided against a 1 mV input
+at ff, -20 C, because the held state loaded the two nodes unequally; inverters ahead of a
+NAND latch removed that.
+
+In the loop it failed. In a 16-cycle copy of the decide bench's deck at tt the summing
+nodes sat at 0.10 to 0.22 V instead of 0.3 V when the comparator fired, and rose to 0.57
+to 0.66 V within 0.4 ns of firing. Once P1D has opened the whole summing network floats,
+so the input pair's channel charge moves its common mode. The same charge leaves when
+the comparator resets at the CLK rise, and the P2 reset switch has too little time left
+in P2 to restore the node. With the pair's source-gate drive cut to about 0.6 V, the
+latch decided late. The 288-cycle run at the committed tolerances stopped with "timestep
+too small" at cycle 93, and a run at reltol 2e-3 and trtol 40 at cycle 217, with 22 to 28%
+of its decisions against their input (margins up to 105 mV) and 86 to 95% of those
+holding the previous bit.
+
+Its offset was also too large. Design runs with the kit's mismatch library (16 fixed
+seeds, tt, a slow input ramp) gave 3.6 to 4.4 mV sigma for sizes that decide within
+0.45 ns, against 2 mV. The kit draws a 2 nm length spread per instance, whatever its
+area, and in strong inversion that dominates the short devices: the input pair alone
+gave 2.1 to 2.3 mV. A current-limited tail gave 1.6 mV but took 1.0 ns at tt. A further
+sizing study over 30 fixed seeds, with each input device drawn as two instances, reached
+3.17 mV at 0.43 ns (tt) and 0.72 ns (ss, -20 C) to a 0.6 V latch split, with the input
+pair, the PMOS pair and the NMOS pair each near 1 to 1.7 mV. Only a weaker tail brought it
+to 1.93 mV, at 0.61 ns and 1.02 ns.
+
+The trial was not kept, and the double-tail latch stays. A StrongARM for the quantizer
+needs a reset inside P2 (for example CKCB = P1 or P2D), an input pair whose channel
+charge is small against the floating summing network or a firing before P1D opens, and
+its offset met with the length spread included.
+
+10 A loose truncation tolerance froze the latches
+=================================================
+
+In 16-cycle copies of the decide bench's deck with the StrongARM trial (tt, the runs of
+failure 9), reltol 2e-3 with trtol 40 and a 2 ns step limit left 7 of 30 decisions of one
+quantizer unresolved 1 ns after firing. The latch outputs wandered about 0.5 V for more
+than 1.5 ns under inputs of up to 30 mV. At trtol 20 or at ngspice's default of 7 none
+was left. With steps much longer than the latch's time constant, Gear integration damps
+the growing mode, so a latch can sit at its metastable point. The committed double-tail
+comparator resolved every decision in the same loose copy, but its misses also rose at
+that setting (failure 8). The whole-modulator runs therefore keep trtol at 20 or below.
+
+11 The whole-modulator transient stays above its CPU aim
+=========================================================
+
+The plan allows 10 CPU-minutes for a whole-modulator transient, and the CI sign-off run
+of the first circuit took 21.8 to 23.7 CPU-minutes over the three corners. A 16-cycle copy
+of the decide bench's deck at tt, at the committed tolerances, shows where the time goes:
+117 accepted time points a cycle, about 45 of them in the 2.5 ns after each CLK edge and
+about 27 spread over the rest by the 1 ns step limit, 4.1 Newton iterations a point, and
+88% of the analysis time in loading the matrix, which is device evaluation (52.5 s of
+60.0 s). CPU times of these copies were read in batches of four to nine runs sharing the
+8 cores, and the same deck read 60 to 84 s in different batches, so only runs of one batch
+are compared below.
+
+Three attempts were made, none of which brings the run under its aim.
+
+1. Looser tolerances. Reltol 2e-3 with trtol 40 and a 2 ns step limit took 11.5
+   CPU-minutes, but the SQNR moved to 38.3 dB and five runs stopped with "timestep too
+   small" (design review record, section 3.1), and failure 10 shows that trtol 40 can
+   leave a latch unresolved. Reltol 2e-3 with trtol 20 and a 2 ns step limit cut the
+   16-cycle copy from 2494 to 1526 time points and from 84.1 to 61.8 s, about 27%, but the
+   288-cycle mod run at ff stopped with "timestep too small" at 3.80 us.
+2. Solver options. KLU and device bypass left the time points and iterations unchanged
+   and took 83.7 and 85.3 s against 84.1 s in the same batch.
+3. A comparator that decides before its input is erased (failure 9), so that the looser
+   tolerances would draw the same decisions. Its cost per time point was that of the
+   committed circuit (76.5 s against 79.8 s in one batch, 10223 against 10277 iterations),
+   and it failed in the loop.
+
+Halving the run needs fewer device evaluations a time point or fewer points a clock edge.
+The four gain-boosted OTAs hold 228 of the 596 devices, and the points follow the chain of
+clock, comparator and DAC edges, so the aim needs a change of the plan's blocks rather than
+of the simulator. It stays on the open-item list with its best figure, 21.8 CPU-minutes.
