@@ -301,18 +301,20 @@ was to decide before its input is erased failed in the loop at the same cost a t
 About 88% of the analysis time is device evaluation at about 117 time points a cycle, so the
 aim needs fewer devices evaluated a point or fewer points a clock edge, which is a change of
 the plan's blocks. The aim stays on the open-item list (mod_transient_cpu) with its best
-figure, 21.8 CPU-minutes, and the mod bench keeps its tolerances.
+figure, 19.6 CPU-minutes in the latest CI sign-off run, and the mod bench keeps its
+tolerances.
 
 4 Run times of the CI sign-off run
 ==================================
 
 The table below gives the wall-clock time of each bench run in the CI sign-off run of
-this circuit (`.ci/run` on a clean clone, 8 cores, eight runs at a time), from the times
+this circuit (`.ci/run` on a clean clone of commit ec7c0c6, 8 cores, eight runs at a time), from the times
 of the files in each run folder, beside the budget of the plan (architecture, section 7).
-The run took 29 min of wall-clock time and 130 CPU-minutes. For its first 14 minutes one
-other single-thread simulation shared the machine. The first CI runs of this circuit took
-38 and 44 min and 216 and 247 CPU-minutes, before the ratio and settle benches were
-loosened.
+The run took 26 min of wall-clock time for the whole of `.ci/run` and 116 CPU-minutes in
+its simulations, with no other simulation on the machine. The CI run before it, of the same
+circuit, took 29 min and 130 CPU-minutes with one other simulation sharing the machine for
+14 minutes, and the first CI runs of this circuit took 38 and 44 min and 216 and 247
+CPU-minutes, before the ratio and settle benches were loosened.
 
 .. list-table::
    :header-rows: 1
@@ -325,8 +327,8 @@ loosened.
      - budget
    * - ota
      - 9
-     - 0.8 to 0.9 min
-     - 7.8 min
+     - 0.6 to 0.7 min
+     - 5.5 min
      - 6 min
    * - settle
      - 9
@@ -335,25 +337,25 @@ loosened.
      - 14 min
    * - ratio
      - 33
-     - 0.6 to 0.9 min
-     - 25.7 min
+     - 0.5 to 0.8 min
+     - 20.9 min
      - 31 min
    * - mod
      - 3
-     - 21.8 to 23.7 min
-     - 69.1 min
+     - 19.6 to 21.7 min
+     - 62.6 min
      - 36 min
    * - startup
      - 3
-     - 5.1 to 5.6 min
-     - 16.1 min
+     - 4.8 to 5.2 min
+     - 15.2 min
      - 9 min
 
 signoff starts the runs in the order of the locked rows, so the three whole-modulator
-runs begin about 5 min in and set the wall-clock time. The ratio and settle benches are
+runs begin 4.5 min in and set the wall-clock time. The ota, ratio and settle benches are
 within their budgets. The whole-modulator and start-up runs are not, and with the model,
 the logic, the layout and the faults still to come the total would pass 150 CPU-minutes.
-The whole-modulator transient is the item to cut (section 3.1).
+The whole-modulator transient is the item to cut (sections 3.1 and 3.2).
 
 5 Review of a proposed quantizer change
 =======================================

@@ -138,13 +138,13 @@ A StrongARM comparator was tried in place of the double-tail latch, as the plan 
 a PMOS pair of 64u/0.35u on a 24u tail, cross-coupled pairs of 6u/0.15u (PMOS) and
 4u/0.2u (NMOS), inverters and a NAND SR latch, 23 devices against 30. The summing nodes
 were reset to VREFN by an NMOS switch in P2, and the comparator clock became CKCB = P1 or
-CLK, from a NAND in the clock generator. Alone, on the strongarm bench at tt (1 mV,
-700 fF inputs through 2 kOhm), it decided every cycle in 588 ps with a 121 mV common-mode
-kick. An SR latch of two NOR gates on the latch nodes had decided against a 1 mV input
+CLK, from a NAND in the clock generator. Alone, on the strongarm bench at tt (schematic,
+1 mV, 700 fF inputs through 2 kOhm), it decided every cycle, the slowest in 588 ps, with a
+121 mV common-mode kick. An SR latch of two NOR gates on the latch nodes had decided against a 1 mV input
 at ff, -20 C, because the held state loaded the two nodes unequally; inverters ahead of a
 NAND latch removed that.
 
-In the loop it failed. In a 16-cycle copy of the decide bench's deck at tt the summing
+In the loop it failed. In a 16-cycle copy of the decide bench's deck (tt, schematic) the summing
 nodes sat at 0.10 to 0.22 V instead of 0.3 V when the comparator fired, and rose to 0.57
 to 0.66 V within 0.4 ns of firing. Once P1D has opened the whole summing network floats,
 so the input pair's channel charge moves its common mode. The same charge leaves when
@@ -185,9 +185,10 @@ that setting (failure 8). The whole-modulator runs therefore keep trtol at 20 or
 11 The whole-modulator transient stays above its CPU aim
 =========================================================
 
-The plan allows 10 CPU-minutes for a whole-modulator transient, and the CI sign-off run
-of the first circuit took 21.8 to 23.7 CPU-minutes over the three corners. A 16-cycle copy
-of the decide bench's deck at tt, at the committed tolerances, shows where the time goes:
+The plan allows 10 CPU-minutes for a whole-modulator transient, and the latest CI sign-off
+run of the first circuit took 19.6 to 21.7 CPU-minutes over the three corners (21.8 to 23.7
+in the one before, with the machine shared). A 16-cycle copy
+of the decide bench's deck (tt, schematic, committed tolerances) shows where the time goes:
 117 accepted time points a cycle, about 45 of them in the 2.5 ns after each CLK edge and
 about 27 spread over the rest by the 1 ns step limit, 4.1 Newton iterations a point, and
 88% of the analysis time in loading the matrix, which is device evaluation (52.5 s of
@@ -213,4 +214,4 @@ Three attempts were made, none of which brings the run under its aim.
 Halving the run needs fewer device evaluations a time point or fewer points a clock edge.
 The four gain-boosted OTAs hold 228 of the 596 devices, and the points follow the chain of
 clock, comparator and DAC edges, so the aim needs a change of the plan's blocks rather than
-of the simulator. It stays on the open-item list with its best figure, 21.8 CPU-minutes.
+of the simulator. It stays on the open-item list with its best figure, 19.6 CPU-minutes.

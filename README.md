@@ -82,8 +82,8 @@ The same run printed these further figures of the benches.
 | signal level at the output | -6.15 dBFS | mod, tt |
 | image level (noise in the image band, 256 points) | -17.3 dBc | mod, tt |
 
-The CI run took 29 min of wall-clock time and 130 CPU-minutes. Each whole-modulator
-transient takes 22 to 24 CPU-minutes, above the 10-minute aim. After three recorded
+The latest CI run took 26 min of wall-clock time and 116 CPU-minutes. Each
+whole-modulator transient takes 20 to 22 CPU-minutes, above the 10-minute aim. After three recorded
 attempts the aim stays on the open-item list (design review record, section 3.2).
 
 The spectrum of the typical run (`make demo`, mod bench at tt, 256-cycle Hann record)
