@@ -293,23 +293,18 @@ they belong to the circuit and not to the tolerance.
 3.2 Later attempts on the CPU aim
 ---------------------------------
 
-Three attempts on the whole-modulator CPU time are recorded with their figures in the design
-failures, 9 to 11. Looser tolerances either moved the SQNR or stopped runs with "timestep
-too small" (the mod run at ff at reltol 2e-3, trtol 20 and a 2 ns step limit among them),
-KLU and device bypass saved nothing at the committed tolerances, and a StrongARM trial that
-was to decide before its input is erased failed in the loop at the same cost a time point.
-About 88% of the analysis time is device evaluation at about 117 time points a cycle, so the
-aim needs fewer devices evaluated a point or fewer points a clock edge, which is a change of
-the plan's blocks. The aim stays on the open-item list (mod_transient_cpu) with its best
-figure, 19.6 CPU-minutes in the latest CI sign-off run, and the mod bench keeps its
-tolerances.
+Three attempts on the whole-modulator CPU time (looser tolerances, solver options and a
+StrongARM trial comparator) are recorded with their figures in the design failures, 9 to
+11. None brings the run under 10 CPU-minutes, so the aim stays on the open-item list
+(mod_transient_cpu) and the mod bench keeps its tolerances.
 
 4 Run times of the CI sign-off run
 ==================================
 
 The table below gives the wall-clock time of each bench run in the CI sign-off run of
-this circuit (`.ci/run` on a clean clone of commit ec7c0c6, 8 cores, eight runs at a time), from the times
-of the files in each run folder, beside the budget of the plan (architecture, section 7).
+this circuit (`.ci/run` on a clean clone of commit ec7c0c6, 8 cores, eight runs at a
+time), from the times of the files in each run folder, beside the budget of the plan
+(architecture, section 7).
 The run took 26 min of wall-clock time for the whole of `.ci/run` and 116 CPU-minutes in
 its simulations, with no other simulation on the machine. The CI run before it, of the same
 circuit, took 29 min and 130 CPU-minutes with one other simulation sharing the machine for
