@@ -10,7 +10,9 @@ OTA loop gain in the integrating phase of the first complex integrator
 
 .param vdd=1.2 vcm=0.6 vrefp=0.9 vrefn=0.3
 * CMFB capacitor voltage (output common mode less CMFB node), set from the transient
-.param levi=0.28 levq=0.28
+.param levi=0.23 levq=0.23 levs=0.22
+* width of the output-sampling switch, as in the first complex integrator
+.param wsample=4u
 .option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------------------
@@ -18,6 +20,7 @@ OTA loop gain in the integrating phase of the first complex integrator
 * ---------------------------------------------------------------------------
 VDDI    vddi   0      {vdd}
 VDDQ    vddq   0      {vdd}
+VDDS    vdds   0      {vdd}
 VDDB    vddb   0      {vdd}
 VDDR    vddr   0      {vdd}
 VVCM    vcm    0      {vcm}
@@ -33,6 +36,12 @@ RP1     p1s    p1     100
 RP1B    p1bs   p1b    100
 RP2     p2s    p2     100
 RP2B    p2bs   p2b    100
+
+* The sampling-phase loop has the phases swapped, so .op and .ac see it in p1.
+RP1S    p2s    p1_s   100
+RP1BS   p2bs   p1b_s  100
+RP2S    p1s    p2_s   100
+RP2BS   p1bs   p2b_s  100
 
 XBIAS   vddb   0      ibias  vcmi   vbp    vbpc   vbnc   vbn    bias
 
@@ -59,6 +68,13 @@ XC5     a      b      cap_cmim w=5u l=5u
 XC6     a      b      cap_cmim w=5u l=5u
 XC7     a      b      cap_cmim w=5u l=5u
 .ends units21
+
+.subckt units32 a b
+XC1     a      b      units8
+XC2     a      b      units8
+XC3     a      b      units8
+XC4     a      b      units8
+.ends units32
 
 * ---------------------------------------------------------------------------
 * I loop
@@ -116,23 +132,74 @@ BLCQ    lc_q   0      v = (v(xp_q) + v(xn_q))/2 - levq
 RLCQ    lc_q   xotaq.cmfb 100meg
 
 * ---------------------------------------------------------------------------
+* Sampling-phase loop
+* ---------------------------------------------------------------------------
+* In p1 the integrating capacitors alone close the loop, so the feedback factor
+* is near one, and the output takes 32 units through its sampling switch. The
+* branch switches are open. The sampling switch is held on with its gate at the
+* level that its bootstrap gives, vcm + vdd.
+XOTAS   vdds 0 sinp_s sinn_s xp_s xn_s vcm vbp vbpc vbnc vbn p1_s p1b_s p2_s p2b_s ota
+
+VTPS    yp_s   xp_s   dc 0 ac 0
+VTNS    yn_s   xn_s   dc 0 ac 0
+ITPS    0      xp_s   dc 0 ac 0
+ITNS    0      xn_s   dc 0 ac 0
+
+XCIPS   yp_s   sinn_s units8
+XCINS   yn_s   sinp_s units8
+XSWPS   bp_s   0      sinp_s 0    sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XSWNS   bn_s   0      sinn_s 0    sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XCBPS   bp_s   vcm    units21
+XCBNS   bn_s   vcm    units21
+XWSPS   sinp_s 0      cparasitic c=4f
+XWSNS   sinn_s 0      cparasitic c=4f
+XWOPS   yp_s   0      cparasitic c=20f
+XWONS   yn_s   0      cparasitic c=20f
+VBOOST  vboost 0      {vcm + vdd}
+XSMPP   yp_s   vboost lp_s   0    sg13_lv_nmos w={wsample} l=0.13u ng=1 ad={0.3u*wsample} as={0.3u*wsample} pd={2*wsample+0.6u} ps={2*wsample+0.6u}
+XSMPN   yn_s   vboost ln_s   0    sg13_lv_nmos w={wsample} l=0.13u ng=1 ad={0.3u*wsample} as={0.3u*wsample} pd={2*wsample+0.6u} ps={2*wsample+0.6u}
+XCLPS   lp_s   vcm    units32
+XCLNS   ln_s   vcm    units32
+XWLPS   lp_s   0      cparasitic c=20f
+XWLNS   ln_s   0      cparasitic c=20f
+
+RSPS    sinp_s vcmi   100meg
+RSNS    sinn_s vcmi   100meg
+BLCS    lc_s   0      v = (v(xp_s) + v(xn_s))/2 - levs
+RLCS    lc_s   xotas.cmfb 100meg
+
+* ---------------------------------------------------------------------------
 * Common-mode loop break at the CMFB node
 * ---------------------------------------------------------------------------
 * The CMFB loop closes inside the cell, so it is broken between the two sensing
 * capacitors and the CMFB node. A test voltage vt in series there equals a
 * current Y*vt into the CMFB node plus -Y*vt out of each output, with Y taken
 * from a copy of one sensing capacitor. ICM* injects current at the same place.
-VCMT    cmt    0      dc 0 ac 0
-XCCR    cmt    cmr    cap_cmim w=3.5u l=3.5u
-VCMR    cmr    0      0
-FCMI    0      xotai.cmfb VCMR 0
-FCPI    xp_i   0      VCMR 0
-FCNI    xn_i   0      VCMR 0
+VCMTI   cmti   0      dc 0 ac 0
+XCCRI   cmti   cmri   cap_cmim w=3.5u l=3.5u
+VCMRI   cmri   0      0
+FCMI    0      xotai.cmfb VCMRI 0
+FCPI    xp_i   0      VCMRI 0
+FCNI    xn_i   0      VCMRI 0
 ICMI    0      xotai.cmfb dc 0 ac 0
-FCMQ    0      xotaq.cmfb VCMR 0
-FCPQ    xp_q   0      VCMR 0
-FCNQ    xn_q   0      VCMR 0
+VCMTQ   cmtq   0      dc 0 ac 0
+XCCRQ   cmtq   cmrq   cap_cmim w=3.5u l=3.5u
+VCMRQ   cmrq   0      0
+FCMQ    0      xotaq.cmfb VCMRQ 0
+FCPQ    xp_q   0      VCMRQ 0
+FCNQ    xn_q   0      VCMRQ 0
 ICMQ    0      xotaq.cmfb dc 0 ac 0
+
+* In p1 the transfer capacitors also join the outputs to the CMFB node, so the
+* sampling-phase copy holds both capacitors of a side.
+VCMTS   cmts   0      dc 0 ac 0
+XCCRS1  cmts   cmrs   cap_cmim w=3.5u l=3.5u
+XCCRS2  cmts   cmrs   cap_cmim w=3.5u l=3.5u
+VCMRS   cmrs   0      0
+FCMS    0      xotas.cmfb VCMRS 0
+FCPS    xp_s   0      VCMRS 0
+FCNS    xn_s   0      VCMRS 0
+ICMS    0      xotas.cmfb dc 0 ac 0
 
 * ---------------------------------------------------------------------------
 * Tail headroom
@@ -148,13 +215,16 @@ set noaskquit
 * The boosted cascodes' operating point converges only with a looser reltol.
 option reltol=1e-3
 
-* CMFB capacitor level from a run with the clocks on, read at the end of p2
-tran 0.05n 514.5n
+* CMFB capacitor level from eight cycles with the clocks on, read at the end of
+* p2; it moves by less than 0.1 mV after that
+tran 0.05n 264.5n
 let nend = length(time) - 1
 let lev_i = (v(xp_i)[nend] + v(xn_i)[nend])/2 - v(xotai.cmfb)[nend]
 let lev_q = (v(xp_q)[nend] + v(xn_q)[nend])/2 - v(xotaq.cmfb)[nend]
+let lev_s = (v(xp_s)[nend] + v(xn_s)[nend])/2 - v(xotas.cmfb)[nend]
 alterparam levi = $&lev_i
 alterparam levq = $&lev_q
+alterparam levs = $&lev_s
 set level = $&lev_i
 reset
 option reltol=1e-3
@@ -179,7 +249,7 @@ echo "bias_power_uw = $&bias_power"
 * ---------------------------------------------------------------------------
 * gain_db is the OTA's own differential gain read in place, output over input
 * at its pins at 100 Hz, from the voltage-injection run.
-foreach loop i q
+foreach loop i q s
   alter @vtp{$loop}[acmag] = 0.5
   alter @vtn{$loop}[acmag] = 0.5
   alter @vtn{$loop}[acphase] = 180
@@ -211,26 +281,29 @@ end
 * ---------------------------------------------------------------------------
 * Common-mode loop gain at the CMFB node
 * ---------------------------------------------------------------------------
-foreach loop i q
+foreach loop i q s
   alter @fcmi[gain] = 0
   alter @fcpi[gain] = 0
   alter @fcni[gain] = 0
   alter @fcmq[gain] = 0
   alter @fcpq[gain] = 0
   alter @fcnq[gain] = 0
+  alter @fcms[gain] = 0
+  alter @fcps[gain] = 0
+  alter @fcns[gain] = 0
   alter @fcm{$loop}[gain] = 2
   alter @fcp{$loop}[gain] = 1
   alter @fcn{$loop}[gain] = 1
-  alter @vcmt[acmag] = 1
+  alter @vcmt{$loop}[acmag] = 1
   ac dec 20 100 10g
   set vplot = $curplot
-  alter @vcmt[acmag] = 0
+  alter @vcmt{$loop}[acmag] = 0
   alter @icm{$loop}[acmag] = 1
   ac dec 20 100 10g
   alter @icm{$loop}[acmag] = 0
   let vn = {$vplot}.v(xota{$loop}.cmfb)
   let tv = -(vn - 1)/vn
-  let ycc = {$vplot}.i(vcmr)
+  let ycc = {$vplot}.i(vcmr{$loop})
   let ix = ycc*(2*v(xota{$loop}.cmfb) - v(xp_$loop) - v(xn_$loop))
   let ti = ix/(1 - ix)
   let t = (tv*ti - 1)/(tv + ti + 2)
@@ -258,6 +331,8 @@ let cm_pm_deg = (a + b - abs(a - b))/2
 echo "gain_db = $&gain_db"
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
+echo "pm_sample_deg = $pm_s"
+echo "cm_pm_sample_deg = $cmpm_s"
 * one run only; batch mode would run the analysis a second time
 quit
 .endc
