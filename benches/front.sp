@@ -9,11 +9,11 @@
 XCLK    VDDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB CKC clkgen
 XBIAS   VDDA 0 IBIAS VCMI VBP VBPC VBNC VBN bias
 XINT1   VDDA 0 VCM VCMI VBP VBPC VBNC VBN P1 P1B P1D P1DB P2 P2B P2D P2DB
-+ XIP XIN XQP XQN DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB DITP DITN DQTP DQTN
++ XIP XIN XQP XQN DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB
 + W1IP W1IN W1QP W1QN SW1IP SW1IN SW1QP SW1QN cint1
-XDAC    VDDD 0 VCM VREFP VREFN P1D P1DB P2D P2DB TEN TI TQ
+XDAC    VDDD 0 VREFP VREFN P1D P1DB P2D P2DB TEN TI TQ
 + DIH DIHB DIL DILB DQH DQHB DQL DQLB
-+ DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB DITP DITN DQTP DQTN dac
++ DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB dac
 
 * bit complements and source impedance of the bench's logic
 BDIHB   DIHBS 0 V={vddd} - v(DIHS)

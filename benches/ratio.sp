@@ -7,6 +7,8 @@
 * TEN high, chosen so that every output stays within 0.5 LSB. The post fits each
 * path's recursion to the sampled outputs to get one gain for every branch.
 .param vdd=1.2 vddd=1.2 vcm=0.6 vrefp=0.9 vrefn=0.3
+* TEN in the fitted cycles; ten=0 shows that T then moves no charge
+.param ten=1
 * full scale on one side of a differential pair
 .param side={(vrefp - vrefn)/2}
 .param period=31.25n delay=4n
@@ -78,7 +80,7 @@ VTQS    TQS 0 pwl(0 0 192n 0 192.2n {vddd} 223.25n {vddd} 223.45n 0 254.5n 0 254
 + 410.75n {vddd} 410.95n 0 473.25n 0 473.45n {vddd} 567n {vddd} 567.2n 0 629.5n 0 629.7n {vddd} 
 + 723.25n {vddd} 723.45n 0)
 * TEN rises before cycle 4
-VTENS   TENS 0 pwl(0 0 124n 0 124.2n {vddd})
+VTENS   TENS 0 pwl(0 0 124n 0 124.2n {ten*vddd})
 
 * Looser than the default truncation control. At tt the fitted I-to-Q errors moved
 * by 0.002% against reltol=1e-4 with default truncation, at a fifth of the CPU time.

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt cint1 VDDA VSS VCM VCMI VBP VBPC VBNC VBN P1 P1B P1D P1DB P2 P2B P2D P2DB
-+ XIP XIN XQP XQN DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB DITP DITN DQTP DQTN
++ XIP XIN XQP XQN DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB
 + W1IP W1IN W1QP W1QN SW1IP SW1IN SW1QP SW1QN
 
 * ---------------------------------------------------------------------------
@@ -24,12 +24,11 @@ XCIIP5  SIP W1IP cap_cmim w=5u l=5u
 XCIIP6  SIP W1IP cap_cmim w=5u l=5u
 XCIIP7  SIP W1IP cap_cmim w=5u l=5u
 XCIIP8  SIP W1IP cap_cmim w=5u l=5u
-* input and DAC, 2 + 2 units; injection, 1 unit
+* input, DAC and injection, 2 + 2 units
 XCSIP1  RIP DIPA cap_cmim w=5u l=5u
 XCSIP2  RIP DIPA cap_cmim w=5u l=5u
 XCSIP3  RIP DIPB cap_cmim w=5u l=5u
 XCSIP4  RIP DIPB cap_cmim w=5u l=5u
-XCTIP1  RIP DITP cap_cmim w=5u l=5u
 * self, 8 units, crossed so d = -1
 XCDIP1  RIP SW1IN cap_cmim w=5u l=5u
 XCDIP2  RIP SW1IN cap_cmim w=5u l=5u
@@ -62,7 +61,6 @@ XWRIP    RIP VSS cparasitic c=10f
 XWOIP    W1IP VSS cparasitic c=15f
 XWAIP    DIPA VSS cparasitic c=3f
 XWBIP    DIPB VSS cparasitic c=3f
-XWTIP    DITP VSS cparasitic c=3f
 
 * ---------------------------------------------------------------------------
 * IN side
@@ -76,12 +74,11 @@ XCIIN5  SIN W1IN cap_cmim w=5u l=5u
 XCIIN6  SIN W1IN cap_cmim w=5u l=5u
 XCIIN7  SIN W1IN cap_cmim w=5u l=5u
 XCIIN8  SIN W1IN cap_cmim w=5u l=5u
-* input and DAC, 2 + 2 units; injection, 1 unit
+* input, DAC and injection, 2 + 2 units
 XCSIN1  RIN DINA cap_cmim w=5u l=5u
 XCSIN2  RIN DINA cap_cmim w=5u l=5u
 XCSIN3  RIN DINB cap_cmim w=5u l=5u
 XCSIN4  RIN DINB cap_cmim w=5u l=5u
-XCTIN1  RIN DITN cap_cmim w=5u l=5u
 * self, 8 units, crossed so d = -1
 XCDIN1  RIN SW1IP cap_cmim w=5u l=5u
 XCDIN2  RIN SW1IP cap_cmim w=5u l=5u
@@ -114,7 +111,6 @@ XWRIN    RIN VSS cparasitic c=10f
 XWOIN    W1IN VSS cparasitic c=15f
 XWAIN    DINA VSS cparasitic c=3f
 XWBIN    DINB VSS cparasitic c=3f
-XWTIN    DITN VSS cparasitic c=3f
 
 * ---------------------------------------------------------------------------
 * QP side
@@ -128,12 +124,11 @@ XCIQP5  SQP W1QP cap_cmim w=5u l=5u
 XCIQP6  SQP W1QP cap_cmim w=5u l=5u
 XCIQP7  SQP W1QP cap_cmim w=5u l=5u
 XCIQP8  SQP W1QP cap_cmim w=5u l=5u
-* input and DAC, 2 + 2 units; injection, 1 unit
+* input, DAC and injection, 2 + 2 units
 XCSQP1  RQP DQPA cap_cmim w=5u l=5u
 XCSQP2  RQP DQPA cap_cmim w=5u l=5u
 XCSQP3  RQP DQPB cap_cmim w=5u l=5u
 XCSQP4  RQP DQPB cap_cmim w=5u l=5u
-XCTQP1  RQP DQTP cap_cmim w=5u l=5u
 * self, 8 units, crossed so d = -1
 XCDQP1  RQP SW1QN cap_cmim w=5u l=5u
 XCDQP2  RQP SW1QN cap_cmim w=5u l=5u
@@ -166,7 +161,6 @@ XWRQP    RQP VSS cparasitic c=10f
 XWOQP    W1QP VSS cparasitic c=15f
 XWAQP    DQPA VSS cparasitic c=3f
 XWBQP    DQPB VSS cparasitic c=3f
-XWTQP    DQTP VSS cparasitic c=3f
 
 * ---------------------------------------------------------------------------
 * QN side
@@ -180,12 +174,11 @@ XCIQN5  SQN W1QN cap_cmim w=5u l=5u
 XCIQN6  SQN W1QN cap_cmim w=5u l=5u
 XCIQN7  SQN W1QN cap_cmim w=5u l=5u
 XCIQN8  SQN W1QN cap_cmim w=5u l=5u
-* input and DAC, 2 + 2 units; injection, 1 unit
+* input, DAC and injection, 2 + 2 units
 XCSQN1  RQN DQNA cap_cmim w=5u l=5u
 XCSQN2  RQN DQNA cap_cmim w=5u l=5u
 XCSQN3  RQN DQNB cap_cmim w=5u l=5u
 XCSQN4  RQN DQNB cap_cmim w=5u l=5u
-XCTQN1  RQN DQTN cap_cmim w=5u l=5u
 * self, 8 units, crossed so d = -1
 XCDQN1  RQN SW1QP cap_cmim w=5u l=5u
 XCDQN2  RQN SW1QP cap_cmim w=5u l=5u
@@ -218,7 +211,6 @@ XWRQN    RQN VSS cparasitic c=10f
 XWOQN    W1QN VSS cparasitic c=15f
 XWAQN    DQNA VSS cparasitic c=3f
 XWBQN    DQNB VSS cparasitic c=3f
-XWTQN    DQTN VSS cparasitic c=3f
 
 * ---------------------------------------------------------------------------
 * Output sampling for the self, cross and next-stage branches

@@ -24,7 +24,7 @@ XBIAS   VDDA VSS IBIAS VCMI VBP VBPC VBNC VBN bias
 * Loop filter
 * ---------------------------------------------------------------------------
 XINT1   VDDA VSS VCM VCMI VBP VBPC VBNC VBN P1 P1B P1D P1DB P2 P2B P2D P2DB
-+ XIP XIN XQP XQN DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB DITP DITN DQTP DQTN
++ XIP XIN XQP XQN DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB
 + W1IP W1IN W1QP W1QN SW1IP SW1IN SW1QP SW1QN cint1
 XINT2   VDDA VSS VCM VCMI VBP VBPC VBNC VBN P1 P1B P1D P1DB P2 P2B P2D P2DB
 + SW1IP SW1IN SW1QP SW1QN W2IP W2IN W2QP W2QN SW2IP SW2IN SW2QP SW2QN cint2
@@ -41,9 +41,9 @@ XQUANTQ VDDD VSS VCM VREFP VREFN P1D P1DB P2 P2B P2D P2DB CKC
 * ---------------------------------------------------------------------------
 * Feedback DAC
 * ---------------------------------------------------------------------------
-XDAC    VDDD VSS VCM VREFP VREFN P1D P1DB P2D P2DB TEN TI TQ
+XDAC    VDDD VSS VREFP VREFN P1D P1DB P2D P2DB TEN TI TQ
 + YIH YIHB YIL YILB YQH YQHB YQL YQLB
-+ DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB DITP DITN DQTP DQTN dac
++ DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB dac
 
 * ---------------------------------------------------------------------------
 * Reference decoupling

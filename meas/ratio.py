@@ -19,6 +19,30 @@ def iq_errors_pct(gains_i, gains_q):
     return errors
 
 
+def injection_weights(gains):
+    """Injection gain over DAC gain of each path, in LSB per unit of T.
+
+    The logic adds +T/4 to the code, so a weight that is not positive is refused.
+    """
+    weights = {}
+    for path, branches in gains.items():
+        injection, dac = float(branches["injection"]), float(branches["dac"])
+        if not (np.isfinite(injection) and np.isfinite(dac)) or dac <= 0:
+            raise MeasurementError(f"the {path.upper()} path has no usable DAC gain ({dac}) or injection gain ({injection})")
+        weights[path] = injection / dac
+        if weights[path] <= 0:
+            raise MeasurementError(f"the {path.upper()} path's injection weight is {weights[path]:.5f}, "
+                                   "so T enters with the wrong sign or not at all")
+    return weights
+
+
+def injection_iq_error_pct(weights):
+    """Relative difference of the I and Q injection weights, in percent of the Q weight."""
+    if set(weights) != {"i", "q"}:
+        raise MeasurementError(f"injection weights of {sorted(weights)}, not of the I and Q paths")
+    return 100 * (weights["i"] / weights["q"] - 1)
+
+
 def worst(errors):
     """Branch and value of the largest error in magnitude."""
     if not errors:
@@ -61,8 +85,11 @@ def branch_gains(fit, path, reference):
     }
 
 
-def cycle_samples(table, supply, first, cycles):
-    """Inputs of cycles first to first + cycles - 1 and outputs after each, from a ratio.dat table."""
+def cycle_samples(table, supply, first, cycles, enabled=True):
+    """Inputs of cycles first to first + cycles - 1 and outputs after each, from a ratio.dat table.
+
+    Every fitted cycle must have TEN high, or low when enabled is False.
+    """
     from .records import falling_edges, sample_bits
 
     time = table["time"]
@@ -86,8 +113,9 @@ def cycle_samples(table, supply, first, cycles):
         samples[f"y_{path}"] = (high + low - 1).astype(float)
         samples[f"t_{path}"] = (2 * test - 1).astype(float)
         samples[f"w_{path}"] = differential(f"v(w1{path}p)", f"v(w1{path}n)", held)
-    if not np.all(sample_bits(time, table["v(ten)"], middle, supply)):
-        raise MeasurementError("TEN is low in a fitted cycle")
+    ten = sample_bits(time, table["v(ten)"], middle, supply)
+    if np.any(ten != int(enabled)):
+        raise MeasurementError(f"TEN is {'low' if enabled else 'high'} in a fitted cycle")
     return samples
 
 
@@ -105,6 +133,8 @@ def main(argv=None):
     parser.add_argument("--supply", type=float, default=os.environ.get("SIGNOFF_VDDD"))
     parser.add_argument("--vrefp", type=float, default=os.environ.get("SIGNOFF_VREFP"))
     parser.add_argument("--vrefn", type=float, default=os.environ.get("SIGNOFF_VREFN"))
+    parser.add_argument("--ten", type=int, choices=(0, 1), default=int(float(os.environ.get("SIGNOFF_TEN", 1))),
+                        help="TEN in the fitted cycles; 0 checks that T then moves no charge")
     arguments = parser.parse_args(argv)
     if not arguments.folder or None in (arguments.supply, arguments.vrefp, arguments.vrefn):
         parser.error("give the run folder, the digital supply and the references (or run under signoff)")
@@ -112,7 +142,8 @@ def main(argv=None):
     names = ["v(p1)", "v(ten)"] + [f"v({name})" for name in
                                    ("xip", "xin", "xqp", "xqn", "dih", "dil", "dqh", "dql", "ti", "tq", "w1ip", "w1in", "w1qp", "w1qn")]
     table = read_table(Path(arguments.folder) / "ratio.dat", ("time", *names))
-    samples = cycle_samples(table, float(arguments.supply), arguments.first, arguments.cycles)
+    enabled = arguments.ten == 1
+    samples = cycle_samples(table, float(arguments.supply), arguments.first, arguments.cycles, enabled)
     fits = fit_paths(samples)
     reference = float(arguments.vrefp) - float(arguments.vrefn)
     gains = {path: branch_gains(fits[path], path, reference) for path in "iq"}
@@ -120,8 +151,16 @@ def main(argv=None):
     for path in "iq":
         for branch, gain in gains[path].items():
             print(f"gain_{branch}_{path} = {gain:.6f}")
-        print(f"injection_weight_{path} = {gains[path]['injection'] / gains[path]['dac']:.5f}")
         print(f"fit_residual_{path}_uv = {fits[path]['residual'] * 1e6:.2f}")
+    if enabled:
+        weights = injection_weights(gains)
+        for path in "iq":
+            print(f"injection_weight_{path} = {weights[path]:.5f}")
+    else:
+        # T's own gain is the figure here and is near zero, so it is kept out of the ratios
+        for path in "iq":
+            print(f"injection_weight_{path} = {gains[path]['injection'] / gains[path]['dac']:.5f}")
+            del gains[path]["injection"]
     errors = iq_errors_pct(gains["i"], gains["q"])
     for branch, error in errors.items():
         print(f"error_{branch}_pct = {error:.5f}")
@@ -129,6 +168,8 @@ def main(argv=None):
     print(f"worst branch: {branch}")
     print(f"iq_error_pct = {abs(error):.5f}")
     print(f"dac_iq_error_pct = {errors['dac']:.5f}")
+    if enabled:
+        print(f"inj_iq_error_pct = {abs(injection_iq_error_pct(weights)):.5f}")
 
 
 if __name__ == "__main__":
