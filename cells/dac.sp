@@ -53,27 +53,27 @@ XIVNQ   DROPQN DROPQNB VDDD VSS sg13g2_inv_1
 * VREFN unless that side is lowered. Lowering all 4 units of one side by 0.15 V is a
 * quarter LSB, so T passes through the same units and switches as Y and takes the
 * DAC's gain. One side of each path is lowered every cycle with TEN high, so each
-* path also injects about 23 fC of common-mode charge; the right-plate reset returns
-* it from VCMI in P1.
-XSHIP    RHIP DROPIP VREFP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ 4 units, under half the inverter's resistance
+* path also moves 23 fC of common-mode charge. The right-plate reset returns it from
+* VCMI in P1 (1.5 uA for both paths), and the summing nodes settle about 14 mV lower.
+XSHIP    RHIP DROPIP VREFP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ feeds 4 units, a third of the inverter's resistance
 XTHIP    RHIP DROPIPB LP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XSLIP    RLIP DROPIPB VREFN VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 XTLIP    RLIP DROPIP LN VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 XWHIP    RHIP VSS cparasitic c=3f
 XWLIP    RLIP VSS cparasitic c=3f
-XSHIN    RHIN DROPIN VREFP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ 4 units, under half the inverter's resistance
+XSHIN    RHIN DROPIN VREFP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ feeds 4 units, a third of the inverter's resistance
 XTHIN    RHIN DROPINB LP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XSLIN    RLIN DROPINB VREFN VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 XTLIN    RLIN DROPIN LN VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 XWHIN    RHIN VSS cparasitic c=3f
 XWLIN    RLIN VSS cparasitic c=3f
-XSHQP    RHQP DROPQP VREFP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ 4 units, under half the inverter's resistance
+XSHQP    RHQP DROPQP VREFP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ feeds 4 units, a third of the inverter's resistance
 XTHQP    RHQP DROPQPB LP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XSLQP    RLQP DROPQPB VREFN VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 XTLQP    RLQP DROPQP LN VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 XWHQP    RHQP VSS cparasitic c=3f
 XWLQP    RLQP VSS cparasitic c=3f
-XSHQN    RHQN DROPQN VREFP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ 4 units, under half the inverter's resistance
+XSHQN    RHQN DROPQN VREFP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ feeds 4 units, a third of the inverter's resistance
 XTHQN    RHQN DROPQNB LP VDDD sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XSLQN    RLQN DROPQNB VREFN VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 XTLQN    RLQN DROPQN LN VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
