@@ -97,6 +97,12 @@ VTQ     TQ 0 0
 
 * The whole-modulator tolerances. At tt the settling time moved by 0.14 ns against
 * reltol=1e-4 with default truncation, at under half the CPU time.
+* The transient starts from the operating point that gmin stepping finds, with
+* every comparator's output latch held at code 0 and the test latches low.
+.ic v(yih)=0 v(yihb)={vddd} v(yil)={vddd} v(yilb)=0 v(yqh)=0 v(yqhb)={vddd} v(yql)={vddd} v(yqlb)=0
+.ic v(qil)={vddd} v(qilb)=0 v(qqh)=0 v(qqhb)={vddd} v(qql)={vddd} v(qqlb)=0
+.ic v(xdac.tis)=0 v(xdac.tqs)=0
+
 .option reltol=1e-3 trtol=20
 .tran 0.1n 368n 0 0.2n
 

@@ -39,7 +39,8 @@ CYIL    YIL 0 20f
 CYQH    YQH 0 20f
 CYQL    YQL 0 20f
 
-* looser truncation control, as in the mod bench
+* looser truncation control, as in the mod bench; uic starts every node at 0 V, the
+* state of a discharged chip before its supplies ramp
 .option trtol=20
 .tran 0.5n 2.5u 0 2n uic
 

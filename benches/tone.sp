@@ -56,6 +56,13 @@ CYQL    YQL 0 20f
 
 * looser truncation control for fewer time points; a 48-cycle run decided as
 * consistently with its sampled summing nodes as one without it
+* The transient starts from the operating point that gmin stepping finds, with the
+* output latches held at code 0 and the test latches low, since a free operating
+* point leaves every SR latch at its metastable point.
+.ic v(yih)=0 v(xdut.yihb)={vddd} v(yil)={vddd} v(xdut.yilb)=0
+.ic v(yqh)=0 v(xdut.yqhb)={vddd} v(yql)={vddd} v(xdut.yqlb)=0
+.ic v(xdut.xdac.tis)=0 v(xdut.xdac.tqs)=0
+
 .option trtol=20
 .tran 0.2n {delay + (lead + record)*period + 20n} 0 1n
 
