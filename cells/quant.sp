@@ -20,9 +20,12 @@ XPXVN    SXN P2DB VCM VDDD sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=
 * ---------------------------------------------------------------------------
 * Threshold references
 * ---------------------------------------------------------------------------
-* THHI steps up by 0.3 V and THLO down by 0.3 V into the sampling phase
-XMTH     THHI P1DB VREFP VDDD sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMTL     THLO P1D VREFN VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* THHI steps up by 0.3 V and THLO down by 0.3 V once P2D falls, after the
+* summing nodes have opened on P2, and both stay driven until P2D rises. Released
+* with P1D they took the comparator's kick through unequal switches and shifted
+* the threshold by about 8 mV; the widths equalise the two paths.
+XMTH     THHI P2D VREFP VDDD sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u  $ about 200 Ohm, as XMTL
+XMTL     THLO P2DB VREFN VSS sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ about 200 Ohm
 XNTHV    THHI P2D VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XPTHV    THHI P2DB VCM VDDD sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XNTLV    THLO P2D VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -49,7 +52,7 @@ XCBHP6  SUMHP SW2P cap_cmim w=5u l=5u
 XCBHP7  SUMHP SW2P cap_cmim w=5u l=5u
 XCBHP8  SUMHP SW2P cap_cmim w=5u l=5u
 XCTHP1  SUMHP THLO cap_cmim w=5u l=5u
-XMRHP    SUMHP P2B VREFP VDDD sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ reset to 0.9 V, high common mode for the NMOS latch
+XMRHP    SUMHP P2 VREFN VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ reset to 0.3 V, headroom for the PMOS pair
 XWHP     SUMHP VSS cparasitic c=5f
 XCXHN1  SUMHN SXN cap_cmim w=5u l=5u
 XCXHN2  SUMHN SXN cap_cmim w=5u l=5u
@@ -69,7 +72,7 @@ XCBHN6  SUMHN SW2N cap_cmim w=5u l=5u
 XCBHN7  SUMHN SW2N cap_cmim w=5u l=5u
 XCBHN8  SUMHN SW2N cap_cmim w=5u l=5u
 XCTHN1  SUMHN THHI cap_cmim w=5u l=5u
-XMRHN    SUMHN P2B VREFP VDDD sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ reset to 0.9 V, high common mode for the NMOS latch
+XMRHN    SUMHN P2 VREFN VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ reset to 0.3 V, headroom for the PMOS pair
 XWHN     SUMHN VSS cparasitic c=5f
 
 * ---------------------------------------------------------------------------
@@ -93,7 +96,7 @@ XCBLP6  SUMLP SW2P cap_cmim w=5u l=5u
 XCBLP7  SUMLP SW2P cap_cmim w=5u l=5u
 XCBLP8  SUMLP SW2P cap_cmim w=5u l=5u
 XCTLP1  SUMLP THHI cap_cmim w=5u l=5u
-XMRLP    SUMLP P2B VREFP VDDD sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ reset to 0.9 V, high common mode for the NMOS latch
+XMRLP    SUMLP P2 VREFN VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ reset to 0.3 V, headroom for the PMOS pair
 XWLP     SUMLP VSS cparasitic c=5f
 XCXLN1  SUMLN SXN cap_cmim w=5u l=5u
 XCXLN2  SUMLN SXN cap_cmim w=5u l=5u
@@ -113,14 +116,14 @@ XCBLN6  SUMLN SW2N cap_cmim w=5u l=5u
 XCBLN7  SUMLN SW2N cap_cmim w=5u l=5u
 XCBLN8  SUMLN SW2N cap_cmim w=5u l=5u
 XCTLN1  SUMLN THLO cap_cmim w=5u l=5u
-XMRLN    SUMLN P2B VREFP VDDD sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ reset to 0.9 V, high common mode for the NMOS latch
+XMRLN    SUMLN P2 VREFN VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ reset to 0.3 V, headroom for the PMOS pair
 XWLN     SUMLN VSS cparasitic c=5f
 
 * ---------------------------------------------------------------------------
 * Comparators
 * ---------------------------------------------------------------------------
-XCMPH   VDDD VSS SUMHP SUMHN CKC YH YHB strongarm
-XCMPL   VDDD VSS SUMLP SUMLN CKC YL YLB strongarm
+XCMPH   VDDD VSS SUMHP SUMHN CKC P2DB YH YHB strongarm
+XCMPL   VDDD VSS SUMLP SUMLN CKC P2DB YL YLB strongarm
 XWSXP    SXP VSS cparasitic c=3f
 XWSXN    SXN VSS cparasitic c=3f
 XWTHHI   THHI VSS cparasitic c=3f

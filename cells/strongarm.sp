@@ -1,73 +1,64 @@
 * ---------------------------------------------------------------------------
-* strongarm.sp  double-tail latch comparator with SR output latch
+* strongarm.sp  PMOS-input StrongARM latch with SR output latch
 * ---------------------------------------------------------------------------
-* The input common mode (0.9 V) leaves too little headroom at 1.08 V for a
-* StrongARM stack: its input pair drops into triode before the latch fires, so
-* latch mismatch reached the input almost unattenuated (about 4.5 mV sigma in
-* Monte Carlo). The first stage here integrates on its own drain nodes and the
-* latch sees that gain, so the latch mismatch is divided by about five.
-*
-* Offset (Pelgrom, sg13g2_moslv_mismatch.lib, one sigma per device):
-*   A_VT = 3.9 mV um (nmos), 2.2 mV um (pmos), current factor 0.5 / 0.33 % um,
-*   plus 2 nm length and 4 nm width spread.
-*   Input pair 40u/0.5u: sqrt(2)*3.9/sqrt(20) = 1.23 mV, 1.29 mV with beta.
-*   Latch devices, referred through the first-stage gain from simulated
-*   sensitivities at tt: XM5/XM6 1.25 mV, XMI1/XMI2 1.11 mV, rest below 0.3 mV.
-*   Total about 2.1 mV sigma at tt. Monte Carlo with the kit's mismatch models
-*   (tt, 40 samples) gave 1.93 mV.
+* The summing nodes are reset near VREFN, where a PMOS pair keeps its headroom
+* at 1.08 V. The latch evaluates from the rising CKC until P2D rises and is
+* reset in P2, so the reset kick on the floating summing nodes is restored by
+* their own reset switch before the next sampling phase.
 
-.subckt strongarm VDDD VSS INP INN CKC Q QB
+.subckt strongarm VDDD VSS INP INN CKC P2DB Q QB
 
 * ---------------------------------------------------------------------------
-* First stage: integrating input pair
+* Clock, low while evaluating
 * ---------------------------------------------------------------------------
-* The narrow tail limits the current so the pair runs near weak inversion
-XMT1  tail  CKC   VSS   VSS   sg13_lv_nmos w=1.75u l=0.13u ng=1  ad=0.525p as=0.525p pd=4.1u  ps=4.1u   $ current-limiting tail
-XM1   fn    INP   tail  VSS   sg13_lv_nmos w=40u   l=0.5u  ng=10 ad=7.6p   as=8.8p   pd=43.8u ps=52.4u  $ area for offset
-XM2   fp    INN   tail  VSS   sg13_lv_nmos w=40u   l=0.5u  ng=10 ad=7.6p   as=8.8p   pd=43.8u ps=52.4u  $ area for offset
-XMR1  fn    CKC   VDDD  VDDD  sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.3p   as=0.3p   pd=2.6u  ps=2.6u
-XMR2  fp    CKC   VDDD  VDDD  sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.3p   as=0.3p   pd=2.6u  ps=2.6u
+XMGP1 ckb    CKC    VDDD   VDDD sg13_lv_pmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMGP2 ckb    P2DB   VDDD   VDDD sg13_lv_pmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMGN1 ckb    CKC    ckm    VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ series pair, fast fall fires the latch
+XMGN2 ckm    P2DB   VSS    VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
 
 * ---------------------------------------------------------------------------
-* Second stage: latch
+* Tail and input pair
 * ---------------------------------------------------------------------------
-* latch clock
-XMCN  ckb   CKC   VSS   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1  ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u
-XMCP  ckb   CKC   VDDD  VDDD  sg13_lv_pmos w=4u    l=0.13u ng=1  ad=1.2p   as=1.2p   pd=8.6u  ps=8.6u
+* Each half is two instances, because the kit draws its length spread once per
+* instance whatever the size.
+XMT   tail   ckb    VDDD   VDDD sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u
+XMP1  dn     INP    tail   VDDD sg13_lv_pmos w=10u l=0.5u  ng=2 ad=1.9p  as=3.4p  pd=10.8u ps=21.4u  $ area for offset
+XMP2  dn     INP    tail   VDDD sg13_lv_pmos w=10u l=0.5u  ng=2 ad=1.9p  as=3.4p  pd=10.8u ps=21.4u  $ area for offset
+XMN1  dp     INN    tail   VDDD sg13_lv_pmos w=10u l=0.5u  ng=2 ad=1.9p  as=3.4p  pd=10.8u ps=21.4u  $ area for offset
+XMN2  dp     INN    tail   VDDD sg13_lv_pmos w=10u l=0.5u  ng=2 ad=1.9p  as=3.4p  pd=10.8u ps=21.4u  $ area for offset
 
-* cross-coupled pair, outputs held low while fn and fp are high
-XMT2  lt    ckb   VDDD  VDDD  sg13_lv_pmos w=16u   l=0.13u ng=1  ad=4.8p   as=4.8p   pd=32.6u ps=32.6u  $ strong, speed at ss
-XM5   outp  outn  lt    VDDD  sg13_lv_pmos w=4u    l=0.2u  ng=1  ad=1.2p   as=1.2p   pd=8.6u  ps=8.6u   $ l=0.2u halves beta spread
-XM6   outn  outp  lt    VDDD  sg13_lv_pmos w=4u    l=0.2u  ng=1  ad=1.2p   as=1.2p   pd=8.6u  ps=8.6u   $ l=0.2u halves beta spread
-XM3   outp  outn  VSS   VSS   sg13_lv_nmos w=2u    l=0.3u  ng=1  ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u   $ l=0.3u, most current near mid-rail at ss
-XM4   outn  outp  VSS   VSS   sg13_lv_nmos w=2u    l=0.3u  ng=1  ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u   $ l=0.3u, most current near mid-rail at ss
-XMI1  outp  fn    VSS   VSS   sg13_lv_nmos w=7u    l=0.45u ng=1  ad=2.1p   as=2.1p   pd=14.6u ps=14.6u  $ wide, releases late for gain
-XMI2  outn  fp    VSS   VSS   sg13_lv_nmos w=7u    l=0.45u ng=1  ad=2.1p   as=2.1p   pd=14.6u ps=14.6u  $ wide, releases late for gain
+* ---------------------------------------------------------------------------
+* Latch, ap rises when INP is above INN
+* ---------------------------------------------------------------------------
+XMXP1 ap     an     dp     VDDD sg13_lv_pmos w=6u  l=0.15u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMXP2 an     ap     dn     VDDD sg13_lv_pmos w=6u  l=0.15u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMXN1 ap     an     VSS    VSS  sg13_lv_nmos w=4u  l=0.15u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMXN2 an     ap     VSS    VSS  sg13_lv_nmos w=4u  l=0.15u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* reset to ground
+XMRD1 dp     ckb    VSS    VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMRD2 dn     ckb    VSS    VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMRA1 ap     ckb    VSS    VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMRA2 an     ckb    VSS    VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ---------------------------------------------------------------------------
 * SR output latch
 * ---------------------------------------------------------------------------
-* The latch nodes drive only inverters. Output transistors driven straight from
-* the latch nodes loaded them by the held state and gave about 4 mV of hysteresis.
-XMA1N setb  outp  VSS   VSS   sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.3p   as=0.3p   pd=2.6u  ps=2.6u
-XMA1P setb  outp  VDDD  VDDD  sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.3p   as=0.3p   pd=2.6u  ps=2.6u
-XMA2N rstb  outn  VSS   VSS   sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.3p   as=0.3p   pd=2.6u  ps=2.6u
-XMA2P rstb  outn  VDDD  VDDD  sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.3p   as=0.3p   pd=2.6u  ps=2.6u
-XMB1N set   setb  VSS   VSS   sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.3p   as=0.3p   pd=2.6u  ps=2.6u
-XMB1P set   setb  VDDD  VDDD  sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.45p  as=0.45p  pd=3.6u  ps=3.6u
-XMB2N rst   rstb  VSS   VSS   sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.3p   as=0.3p   pd=2.6u  ps=2.6u
-XMB2P rst   rstb  VDDD  VDDD  sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.45p  as=0.45p  pd=3.6u  ps=3.6u
+* The latch nodes drive only inverters. NOR gates on them loaded the two nodes
+* by the held state and decided against 1 mV at ff, -20 C.
+XMIN1 setb   ap     VSS    VSS  sg13_lv_nmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ low threshold, switches early
+XMIP1 setb   ap     VDDD   VDDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMIN2 rstb   an     VSS    VSS  sg13_lv_nmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ low threshold, switches early
+XMIP2 rstb   an     VDDD   VDDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* output drivers, off during reset
-XPQ   Q     setb  VDDD  VDDD  sg13_lv_pmos w=4u    l=0.13u ng=1  ad=1.2p   as=1.2p   pd=8.6u  ps=8.6u   $ about 30 fF load
-XNQ   Q     rst   VSS   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1  ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u
-XPQB  QB    rstb  VDDD  VDDD  sg13_lv_pmos w=4u    l=0.13u ng=1  ad=1.2p   as=1.2p   pd=8.6u  ps=8.6u   $ about 30 fF load
-XNQB  QB    set   VSS   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1  ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u
-
-* keeper, holds the decision through reset
-XKPQ  Q     QB    VDDD  VDDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1  ad=0.09p  as=0.09p  pd=1.2u  ps=1.2u   $ weak, drivers overpower it
-XKNQ  Q     QB    VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1  ad=0.09p  as=0.09p  pd=1.2u  ps=1.2u
-XKPQB QB    Q     VDDD  VDDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1  ad=0.09p  as=0.09p  pd=1.2u  ps=1.2u
-XKNQB QB    Q     VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1  ad=0.09p  as=0.09p  pd=1.2u  ps=1.2u
+* NAND latch, holds while both latch nodes are reset
+XMSP1 Q      setb   VDDD   VDDD sg13_lv_pmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ DAC reference inverter and 20 fF
+XMSP2 Q      QB     VDDD   VDDD sg13_lv_pmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMSN1 Q      setb   qm     VSS  sg13_lv_nmos w=3u  l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMSN2 qm     QB     VSS    VSS  sg13_lv_nmos w=3u  l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMSP3 QB     rstb   VDDD   VDDD sg13_lv_pmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ DAC reference inverter and 20 fF
+XMSP4 QB     Q      VDDD   VDDD sg13_lv_pmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMSN3 QB     rstb   qbm    VSS  sg13_lv_nmos w=3u  l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMSN4 qbm    Q      VSS    VSS  sg13_lv_nmos w=3u  l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 .ends strongarm
