@@ -17,15 +17,15 @@
 .include front.sp
 
 * next stage as lumped capacitors: cint2 input, 2 units to its right plate near VCMI;
-* both quantizer networks, 14 units to summing nodes reset to VREFP
+* both quantizer networks, 14 units to summing nodes reset to VREFN
 XLIP1   SW1IP VCMI cap_cmim w=5u l=10u
 XLIN1   SW1IN VCMI cap_cmim w=5u l=10u
 XLQP1   SW1QP VCMI cap_cmim w=5u l=10u
 XLQN1   SW1QN VCMI cap_cmim w=5u l=10u
-XLIP2   SW1IP VREFP cap_cmim w=5u l=70u
-XLIN2   SW1IN VREFP cap_cmim w=5u l=70u
-XLQP2   SW1QP VREFP cap_cmim w=5u l=70u
-XLQN2   SW1QN VREFP cap_cmim w=5u l=70u
+XLIP2   SW1IP VREFN cap_cmim w=5u l=70u
+XLIN2   SW1IN VREFN cap_cmim w=5u l=70u
+XLQP2   SW1QP VREFN cap_cmim w=5u l=70u
+XLQN2   SW1QN VREFN cap_cmim w=5u l=70u
 
 VCLK    CLKS 0 pulse(0 {vddd} {delay} 0.2n 0.2n {period/2-0.2n} {period})
 RTI     TIS TI 100

@@ -13,7 +13,7 @@
 * full scale on one side of a differential pair
 .param side={(vrefp - vrefn)/2}
 * reset level of the quantizer's summing nodes
-.param vsum={vrefp}
+.param vsum={vrefn}
 
 .include host.sp
 .include rig.sp
@@ -55,9 +55,9 @@ VCIL    CILS 0 pwl(0 {vdec} {tin1} {vdec} {tin1 + 0.2n} {-vdec} {tin3} {-vdec} {
 VCQH    CQHS 0 pwl(0 {-vdec} {tin2} {-vdec} {tin2 + 0.2n} {vdec} {tin3} {vdec} {tin3 + 0.2n} {-vdec})
 VCQL    CQLS 0 pwl(0 {vdec} {tin1} {vdec} {tin1 + 0.2n} {-vdec} {tin2} {-vdec} {tin2 + 0.2n} {vdec}
 + {tin3} {vdec} {tin3 + 0.2n} {-vdec})
-XCMPIL  VDDD 0 CILP CILN CKC QIL QILB strongarm
-XCMPQH  VDDD 0 CQHP CQHN CKC QQH QQHB strongarm
-XCMPQL  VDDD 0 CQLP CQLN CKC QQL QQLB strongarm
+XCMPIL  VDDD 0 CILP CILN CKC P2DB QIL QILB strongarm
+XCMPQH  VDDD 0 CQHP CQHN CKC P2DB QQH QQHB strongarm
+XCMPQL  VDDD 0 CQLP CQLN CKC P2DB QQL QQLB strongarm
 XDRIVE  CILS CQHS CQLS CILP CILN CQHP CQHN CQLP CQLN summing
 BDIL    DILS 0 V=v(QIL)
 BDQH    DQHS 0 V=v(QQH)
