@@ -51,11 +51,10 @@ XCCIP8  RIP SW1QN cap_cmim w=5u l=5u
 * right-plate switches
 XMRIP    RIP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 21 units in 14 ns
 XMSIP    RIP P2 SIP VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ in the loop; 4u keeps its pole far above 1 GHz
-* input sampling on the DAC halves
-XNAIP    XIP P1D DIPA VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ 2 units through 1 kOhm source
-XPAIP    XIP P1DB DIPA VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XNBIP    XIP P1D DIPB VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XPBIP    XIP P1DB DIPB VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* input sampling on the DAC halves, gates boosted above XIP
+XBXIP    VDDA VSS P1D P1DB XIP GXIP bootsw
+XNAIP    XIP GXIP DIPA VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 2 units; 350 Ohm at ss, -20 C
+XNBIP    XIP GXIP DIPB VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * wire loads
 XWSIP    SIP VSS cparasitic c=4f
 XWRIP    RIP VSS cparasitic c=10f
@@ -103,11 +102,10 @@ XCCIN8  RIN SW1QP cap_cmim w=5u l=5u
 * right-plate switches
 XMRIN    RIN P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 21 units in 14 ns
 XMSIN    RIN P2 SIN VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ in the loop; 4u keeps its pole far above 1 GHz
-* input sampling on the DAC halves
-XNAIN    XIN P1D DINA VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ 2 units through 1 kOhm source
-XPAIN    XIN P1DB DINA VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XNBIN    XIN P1D DINB VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XPBIN    XIN P1DB DINB VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* input sampling on the DAC halves, gates boosted above XIN
+XBXIN    VDDA VSS P1D P1DB XIN GXIN bootsw
+XNAIN    XIN GXIN DINA VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 2 units; 350 Ohm at ss, -20 C
+XNBIN    XIN GXIN DINB VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * wire loads
 XWSIN    SIN VSS cparasitic c=4f
 XWRIN    RIN VSS cparasitic c=10f
@@ -155,11 +153,10 @@ XCCQP8  RQP SW1IP cap_cmim w=5u l=5u
 * right-plate switches
 XMRQP    RQP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 21 units in 14 ns
 XMSQP    RQP P2 SQP VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ in the loop; 4u keeps its pole far above 1 GHz
-* input sampling on the DAC halves
-XNAQP    XQP P1D DQPA VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ 2 units through 1 kOhm source
-XPAQP    XQP P1DB DQPA VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XNBQP    XQP P1D DQPB VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XPBQP    XQP P1DB DQPB VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* input sampling on the DAC halves, gates boosted above XQP
+XBXQP    VDDA VSS P1D P1DB XQP GXQP bootsw
+XNAQP    XQP GXQP DQPA VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 2 units; 350 Ohm at ss, -20 C
+XNBQP    XQP GXQP DQPB VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * wire loads
 XWSQP    SQP VSS cparasitic c=4f
 XWRQP    RQP VSS cparasitic c=10f
@@ -207,11 +204,10 @@ XCCQN8  RQN SW1IN cap_cmim w=5u l=5u
 * right-plate switches
 XMRQN    RQN P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 21 units in 14 ns
 XMSQN    RQN P2 SQN VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ in the loop; 4u keeps its pole far above 1 GHz
-* input sampling on the DAC halves
-XNAQN    XQN P1D DQNA VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ 2 units through 1 kOhm source
-XPAQN    XQN P1DB DQNA VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XNBQN    XQN P1D DQNB VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XPBQN    XQN P1DB DQNB VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* input sampling on the DAC halves, gates boosted above XQN
+XBXQN    VDDA VSS P1D P1DB XQN GXQN bootsw
+XNAQN    XQN GXQN DQNA VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 2 units; 350 Ohm at ss, -20 C
+XNBQN    XQN GXQN DQNB VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * wire loads
 XWSQN    SQN VSS cparasitic c=4f
 XWRQN    RQN VSS cparasitic c=10f
@@ -224,24 +220,21 @@ XWTQN    DQTN VSS cparasitic c=3f
 * Output sampling for the self, cross and next-stage branches
 * ---------------------------------------------------------------------------
 * each node drives 32 units: cint1 self and cross, cint2 input, quantizer
-XNOW1IP  W1IP P1D SW1IP VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 1.2 pF, tau near 0.3 ns
-XPOW1IP  W1IP P1DB SW1IP VDDA sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-XNOW1IN  W1IN P1D SW1IN VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 1.2 pF, tau near 0.3 ns
-XPOW1IN  W1IN P1DB SW1IN VDDA sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-XNOW1QP  W1QP P1D SW1QP VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 1.2 pF, tau near 0.3 ns
-XPOW1QP  W1QP P1DB SW1QP VDDA sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-XNOW1QN  W1QN P1D SW1QN VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 1.2 pF, tau near 0.3 ns
-XPOW1QN  W1QN P1DB SW1QN VDDA sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+XBW1IP   VDDA VSS P1D P1DB W1IP GW1IP bootsw
+XBW1IN   VDDA VSS P1D P1DB W1IN GW1IN bootsw
+XBW1QP   VDDA VSS P1D P1DB W1QP GW1QP bootsw
+XBW1QN   VDDA VSS P1D P1DB W1QN GW1QN bootsw
+XNOW1IP  W1IP GW1IP SW1IP VSS sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ 1.2 pF; 160 Ohm at ss, -20 C
+XNOW1IN  W1IN GW1IN SW1IN VSS sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+XNOW1QP  W1QP GW1QP SW1QP VSS sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+XNOW1QN  W1QN GW1QN SW1QN VSS sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 * Plates return to VCM in P2. A shorted pair would float there and couple the
 * quantizer's reset into the summing nodes, which then drift far from VCMI.
-XNVW1IP  SW1IP P2D VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XPVW1IP  SW1IP P2DB VCM VDDA sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-XNVW1IN  SW1IN P2D VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XPVW1IN  SW1IN P2DB VCM VDDA sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-XNVW1QP  SW1QP P2D VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XPVW1QP  SW1QP P2DB VCM VDDA sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-XNVW1QN  SW1QN P2D VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XPVW1QN  SW1QN P2DB VCM VDDA sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+XBVW1    VDDA VSS P2D P2DB VCM P2DV bootvcm
+XNVW1IP  SW1IP P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ 1.2 pF; 220 Ohm at VCM at ss, -20 C
+XNVW1IN  SW1IN P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
+XNVW1QP  SW1QP P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
+XNVW1QN  SW1QN P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XWSW1IP  SW1IP VSS cparasitic c=20f
 XWSW1IN  SW1IN VSS cparasitic c=20f
 XWSW1QP  SW1QP VSS cparasitic c=20f

@@ -131,22 +131,19 @@ XWOQN    W2QN VSS cparasitic c=15f
 * Output sampling for the self, cross and quantizer branches
 * ---------------------------------------------------------------------------
 * each node drives 24 units: cint2 self and cross, quantizer
-XNOW2IP  W2IP P1D SW2IP VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 0.9 pF
-XPOW2IP  W2IP P1DB SW2IP VDDA sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
-XNOW2IN  W2IN P1D SW2IN VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 0.9 pF
-XPOW2IN  W2IN P1DB SW2IN VDDA sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
-XNOW2QP  W2QP P1D SW2QP VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 0.9 pF
-XPOW2QP  W2QP P1DB SW2QP VDDA sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
-XNOW2QN  W2QN P1D SW2QN VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 0.9 pF
-XPOW2QN  W2QN P1DB SW2QN VDDA sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
-XNVW2IP  SW2IP P2D VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
-XPVW2IP  SW2IP P2DB VCM VDDA sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
-XNVW2IN  SW2IN P2D VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
-XPVW2IN  SW2IN P2DB VCM VDDA sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
-XNVW2QP  SW2QP P2D VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
-XPVW2QP  SW2QP P2DB VCM VDDA sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
-XNVW2QN  SW2QN P2D VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
-XPVW2QN  SW2QN P2DB VCM VDDA sg13_lv_pmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
+XBW2IP   VDDA VSS P1D P1DB W2IP GW2IP bootsw
+XBW2IN   VDDA VSS P1D P1DB W2IN GW2IN bootsw
+XBW2QP   VDDA VSS P1D P1DB W2QP GW2QP bootsw
+XBW2QN   VDDA VSS P1D P1DB W2QN GW2QN bootsw
+XNOW2IP  W2IP GW2IP SW2IP VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ 0.9 pF; 210 Ohm at ss, -20 C
+XNOW2IN  W2IN GW2IN SW2IN VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
+XNOW2QP  W2QP GW2QP SW2QP VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
+XNOW2QN  W2QN GW2QN SW2QN VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
+XBVW2    VDDA VSS P2D P2DB VCM P2DV bootvcm
+XNVW2IP  SW2IP P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ 0.9 pF; 220 Ohm at VCM at ss, -20 C
+XNVW2IN  SW2IN P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
+XNVW2QP  SW2QP P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
+XNVW2QN  SW2QN P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XWSW2IP  SW2IP VSS cparasitic c=20f
 XWSW2IN  SW2IN VSS cparasitic c=20f
 XWSW2QP  SW2QP VSS cparasitic c=20f

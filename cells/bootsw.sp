@@ -1,0 +1,63 @@
+* ---------------------------------------------------------------------------
+* bootsw.sp  bootstrapped gate drive for mid-rail NMOS switches
+* ---------------------------------------------------------------------------
+
+.subckt bootsw VDDA VSS CK CKB IN GATE
+
+* ---------------------------------------------------------------------------
+* Boost capacitor
+* ---------------------------------------------------------------------------
+* TOP is charged to VDDA and BOT to VSS while CK is low. While CK is high BOT
+* follows IN, so GATE sits one supply above IN, less the charge shared with the
+* gate load.
+XCB      TOP BOT cap_cmim w=15u l=15u  $ 340 fF, eight times the gate node
+XWTOP    TOP VSS cparasitic c=6f
+XWBOT    BOT VSS cparasitic c=8f
+XWGATE   GATE VSS cparasitic c=4f
+
+* ---------------------------------------------------------------------------
+* Charge and discharge
+* ---------------------------------------------------------------------------
+XMNB     BOT CKB VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ overrides XMNI, so GATE falls in 0.2 ns
+XMPC     VDDA GATE TOP TOP sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMPU     HOLD CK VDDA VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ overrides XMNH when CK falls
+
+* ---------------------------------------------------------------------------
+* Gate drive
+* ---------------------------------------------------------------------------
+* XMPT's gate HOLD rests at VDDA while CK is low and at IN while CK is high,
+* so XMPT never sees more than the supply. XMNK pulls HOLD down at the rising
+* edge, before GATE is high enough for XMNH to take over.
+XMPT     GATE HOLD TOP TOP sg13_lv_pmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ GATE within 10% in 0.6 ns at ss
+XMNI     BOT GATE IN BOT sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMNH     HOLD GATE BOT BOT sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ weak, only holds HOLD at IN
+XMNK     HOLD CK BOT BOT sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMND     GATE HOLD BOT BOT sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+
+* ---------------------------------------------------------------------------
+* Isolated well at BOT
+* ---------------------------------------------------------------------------
+* The four NMOS devices whose source is BOT sit in one p-well isolated from the
+* substrate (the kit's isolbox, n-ring at VDDA) and tied to BOT. Their
+* gate-to-bulk and drain-to-bulk then stay within the supply although GATE
+* rises to IN plus VDDA. The main switches keep their bulk at VSS.
+* The schematic carries only the well's junction capacitance. The isolbox
+* diode model stops the ratio bench at its loose tolerances (timestep too
+* small at tt), and the junction is always reverse biased.
+XISO     BOT VDDA cparasitic c=15f  $ well of 6u x 5u
+
+* ---------------------------------------------------------------------------
+* Voltage stress
+* ---------------------------------------------------------------------------
+* Once settled, no two terminals of any device here see more than VDDA. While
+* CK is high the main switch's gate sits at IN plus about 0.9 VDDA against its
+* bulk at VSS, up to 2.1 V at ff with IN at 0.9 V. Its channel is formed then,
+* so its oxide sees only gate to channel, less than one supply. The n-well of
+* XMPC and XMPT (TOP) stands the same voltage against the substrate as a
+* reverse junction.
+* In the first few hundred picoseconds after CK rises, the side of the main
+* switch away from IN still holds its old level, up to 0.6 V away, and GATE
+* runs ahead of BOT. The main switch's gate-to-drain then exceeds the supply
+* by up to 0.25 V and the other devices by up to 0.2 V.
+
+.ends bootsw
