@@ -12,7 +12,7 @@ OTA loop gain in the integrating phase of the first complex integrator
 * CMFB capacitor voltage (output common mode less CMFB node), set from the transient
 .param levi=0.23 levq=0.23 levs=0.22
 * width of the output-sampling switch, as in the first complex integrator
-.param wsample=4u
+.param wsample=8u
 .option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------------------
@@ -137,7 +137,7 @@ RLCQ    lc_q   xotaq.cmfb 100meg
 * In p1 the integrating capacitors alone close the loop, so the feedback factor
 * is near one, and the output takes 32 units through its sampling switch. The
 * branch switches are open. The sampling switch is held on with its gate at the
-* level that its bootstrap gives, vcm + vdd.
+* level that its bootstrap gives, about vcm + 0.9 vdd.
 XOTAS   vdds 0 sinp_s sinn_s xp_s xn_s vcm vbp vbpc vbnc vbn p1_s p1b_s p2_s p2b_s ota
 
 VTPS    yp_s   xp_s   dc 0 ac 0
@@ -155,7 +155,7 @@ XWSPS   sinp_s 0      cparasitic c=4f
 XWSNS   sinn_s 0      cparasitic c=4f
 XWOPS   yp_s   0      cparasitic c=20f
 XWONS   yn_s   0      cparasitic c=20f
-VBOOST  vboost 0      {vcm + vdd}
+VBOOST  vboost 0      {vcm + 0.9*vdd}
 XSMPP   yp_s   vboost lp_s   0    sg13_lv_nmos w={wsample} l=0.13u ng=1 ad={0.3u*wsample} as={0.3u*wsample} pd={2*wsample+0.6u} ps={2*wsample+0.6u}
 XSMPN   yn_s   vboost ln_s   0    sg13_lv_nmos w={wsample} l=0.13u ng=1 ad={0.3u*wsample} as={0.3u*wsample} pd={2*wsample+0.6u} ps={2*wsample+0.6u}
 XCLPS   lp_s   vcm    units32

@@ -3,6 +3,8 @@
 * ---------------------------------------------------------------------------
 
 .include clkgen.sp
+.include bootsw.sp
+.include bootvcm.sp
 .include bias.sp
 .include ota.sp
 .include strongarm.sp

@@ -8,14 +8,13 @@
 * ---------------------------------------------------------------------------
 * Input sampling
 * ---------------------------------------------------------------------------
-XNXP     XP P1D SXP VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ 4 units
-XPXP     XP P1DB SXP VDDD sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XNXN     XN P1D SXN VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XPXN     XN P1DB SXN VDDD sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XNXVP    SXP P2D VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XPXVP    SXP P2DB VCM VDDD sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XNXVN    SXN P2D VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XPXVN    SXN P2DB VCM VDDD sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XBXP     VDDD VSS P1D P1DB XP GXP bootsw
+XBXN     VDDD VSS P1D P1DB XN GXN bootsw
+XNXP     XP GXP SXP VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 4 units; 320 Ohm at ss, -20 C
+XNXN     XN GXN SXN VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XBVQ     VDDD VSS P2D P2DB VCM P2DV bootvcm
+XNXVP    SXP P2DV VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 4 units; 330 Ohm at VCM at ss, -20 C
+XNXVN    SXN P2DV VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * ---------------------------------------------------------------------------
 * Threshold references
@@ -26,10 +25,8 @@ XPXVN    SXN P2DB VCM VDDD sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=
 * the threshold by about 8 mV; the widths equalise the two paths.
 XMTH     THHI P2D VREFP VDDD sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u  $ about 200 Ohm, as XMTL
 XMTL     THLO P2DB VREFN VSS sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ about 200 Ohm
-XNTHV    THHI P2D VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XPTHV    THHI P2DB VCM VDDD sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XNTLV    THLO P2D VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XPTLV    THLO P2DB VCM VDDD sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XNTHV    THHI P2DV VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNTLV    THLO P2DV VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * ---------------------------------------------------------------------------
 * Summing network of comparator H, X : W1 : W2 : threshold = 2 : 7 : 8 : 1
