@@ -10,7 +10,7 @@ Each note gives what was seen, its cause and the fix. Figures name the run that
 showed them.
 
 1 Loop started overloaded from the fallback operating point
-============================================================
+===========================================================
 
 The first whole-loop transient (typical, capacitors and switches of this design with
 stand-in OTAs and comparators) began with W1 near 1.5 V and W2 near 2.1 V
@@ -72,6 +72,11 @@ value of a phase held for 80 ns, with the DAC's delay, the next stage in place a
 0.6 V step, the tail dominates. Its time constant matches that of the transmission gates that return
 the branch plates (failure 7), and the row stays open with its best figure.
 
+The bootstrapped switches of failure 7 removed the tail. The settle bench, now with the
+DAC bits from comparators of the design, reads 13.75 ns at tt, 27 C with the old switches
+and 9.3 to 11.4 ns at tt, 10.9 to 13.0 ns at ss and 8.6 to 10.8 ns at ff with the new ones
+(design runs, `signoff sim` at -20, 27 and 85 C).
+
 6 Non-overlap above the clock budget at ss
 ==========================================
 
@@ -99,6 +104,14 @@ follow it. The fix is for the next pass on corners: much wider or longer-channel
 on the mid-rail nodes, or a boosted drive, sized for 1 kOhm at ss, -20 C and checked for
 charge injection. The rows that it moves stay open until then. The latest CI sign-off run
 read 33.0 to 44.5 ns of settling, 15.0% of I-to-Q error and 23.4 dB at ss.
+
+Every mid-rail switch is now an NMOS device whose gate a local bootstrap holds about 0.9
+of the supply above its input (bootsw.sp), or, where one side is VCM, a boosted P2D phase
+referenced to VCM (bootvcm.sp). The switch bench reads 120 to 156 Ohm for the W1
+output-sampling switch and 262 to 350 Ohm for the input-sampling switch over VCM +- 0.3 V
+at ss, -20 C. With them the settle bench at ss reads 10.9 to 13.0 ns at -20, 27 and 85 C,
+the ratio bench at ss 0.052% of I-to-Q error, and the mod bench at ss 49.1 dB (design runs
+of this change, `signoff sim` at ss).
 
 8 Comparators miss decisions after their input is gone
 ======================================================
@@ -183,7 +196,7 @@ comparator resolved every decision in the same loose copy, but its misses also r
 that setting (failure 8). The whole-modulator runs therefore keep trtol at 20 or below.
 
 11 The whole-modulator transient stays above its CPU aim
-=========================================================
+========================================================
 
 The plan allows 10 CPU-minutes for a whole-modulator transient, and the latest CI sign-off
 run of the first circuit took 19.6 to 21.7 CPU-minutes over the three corners (21.8 to 23.7
@@ -215,3 +228,41 @@ Halving the run needs fewer device evaluations a time point or fewer points a cl
 The four gain-boosted OTAs hold 228 of the 596 devices, and the points follow the chain of
 clock, comparator and DAC edges, so the aim needs a change of the plan's blocks rather than
 of the simulator. It stays on the open-item list with its best figure, 19.6 CPU-minutes.
+
+12 The isolated-well diode stopped the ratio bench
+==================================================
+
+The bootstrap's NMOS devices whose source is the boost capacitor's bottom plate sit in a
+p-well isolated from the substrate and tied to that plate, so that their gate-to-bulk
+voltage stays within the supply while the gate rides one supply above the input. With
+the kit's isolbox diode model in the schematic, the ratio bench at tt (reltol 2e-3,
+trtol 40) stopped with "timestep too small". That junction is reverse biased in every
+phase, so the schematics carry only its capacitance, 15 to 25 fF a well, as a
+cparasitic load, and each cell says so. The drawn layout must still place the isolbox.
+
+13 The injection weight was fitted only to about 0.07%
+======================================================
+
+With T passed through the DAC's own Cs units but the transmission gates still in place,
+the ratio bench's fit of each path's injection weight had a standard error of 0.06 to
+0.09% at tt, against the 0.1% row on the I-to-Q difference of the two weights, and the
+0.07 to 0.08% it read was mostly that bias. The fit residual was 120 to 240 uV, unchanged
+at reltol 1e-4, so it came from the circuit: the unsettled plates of failure 7. With the
+bootstrapped switches the residual is 12 uV at tt and 13 to 19 uV at ff, and the injection
+I-to-Q error reads 0.004% at tt, 0.008% at ff and 0.068% at ss (design runs of the ratio
+bench, nominal sample), where the residual is still 47 to 72 uV.
+
+14 Loss against the ideal loop at typical
+=========================================
+
+The plan's loop with ideal blocks gives 49.3 dB at the mod bench's tone, phase, lead-in
+and 256-cycle Hann record, and the first circuit gave 44.4 dB at tt. Its block benches
+showed two causes. The mid-rail transmission gates left the sampled plates unsettled
+(failure 7): the settle bench, run on that circuit with its sampled-error measurement, read errors of 0.14 to 0.53% of
+the held value when P1 fell, with a 1.6 to 3.7 ns tail in the integrating phase. The
+double-tail comparator missed 2.7 to 4.7% of its decisions (failure 8). With the
+bootstrapped switches and the StrongARM comparator the mod bench gives 48.2 dB at tt and
+49.1 dB at ss (design runs of this change at tt and ss, schematic), with the same tone,
+phase and lead-in as before. The remaining 1.1 dB at tt lies within the 2 dB that the
+256-cycle estimate spreads over tone phase, so it is not attributed to a block. The
+code-locked agreement with the model will carry it.
