@@ -144,6 +144,13 @@ phase that starts after the decision is latched, and a comparator that decides w
 that window with its kick included. Until then the typical SQNR row is met by a figure that
 sits in this spread.
 
+The comparator is now a StrongARM latch with a PMOS pair (failure 15). It evaluates from
+the comparator clock's rise until P2D rises and is reset inside P2, the summing nodes are
+reset to VREFN by an NMOS switch in P2, and the threshold plates stay driven until P2D.
+In 24-cycle copies of the decide bench's deck, 1.25% of its decisions went against their
+input at tt and 2.5% at ss, -20 C, with margins of at most 1.8 and 4.2 mV, about its own
+offset, and the mod bench gives 48.2 dB at tt and 49.1 dB at ss (design runs).
+
 9 A StrongARM trial lost its decisions to its own kick
 ======================================================
 
@@ -266,3 +273,35 @@ bootstrapped switches and the StrongARM comparator the mod bench gives 48.2 dB a
 phase and lead-in as before. The remaining 1.1 dB at tt lies within the 2 dB that the
 256-cycle estimate spreads over tone phase, so it is not attributed to a block. The
 code-locked agreement with the model will carry it.
+
+15 The StrongARM misses its offset budget
+========================================
+
+The comparator is a StrongARM latch with a PMOS input pair on summing nodes reset near
+VREFN, 29 devices, and its own bench (comparator, design runs of `signoff sim`) drives it
+from a summing network like the quantizer's with the clock generator and a DAC load. The
+plan asks for 2 mV of offset sigma over 30 fixed-seed samples and a decision, SR latch
+and DAC drive within 1.2 ns at ss, 1.08 V, at -20 and 85 C. No size met both, and three
+attempts are recorded.
+
+1. The committed design (input halves of two 10u/0.5u instances, tail 12u, cross pairs of
+   6u/0.15u PMOS and 4u/0.15u NMOS) reads 3.64 mV sigma at tt and 1.55 ns at ss, -20 C
+   (1.37 ns at 85 C, 0.84 ns at tt). A sensitivity run of six seeds put the latch's cross
+   pairs at about 2.4 to 2.5 mV each and the input pair near 2 mV.
+2. Sizing with the reset at VREFN, about 30 variants of pair, tail, latch and SR latch.
+   Offset and ss delay fall on one line. The fastest, V18 (pair halves 24u/0.3u, tail
+   20u, NMOS cross pair 3u/0.25u), reads 2.91 mV and 1.18 ns at ss, -20 C (1.08 ns at 85 C),
+   but in the 24-cycle loop copies it decided 3.75% against its input at tt and 6.25% at
+   ss, with margins up to 5.4 mV, against 1.25% and 2.5% for the committed design. The
+   sizes of the earlier trial (failure 9) read about 1.7 mV by a three-sigma sensitivity
+   estimate, at 1.79 ns. Extra load on the first-stage nodes, a delayed second tail and
+   a latch that drives both outputs at once were slower, or decided wrongly.
+3. Summing nodes reset to ground, which gains about 0.2 ns at ss but halves the pair's
+   gm/Id, so the offset roughly doubles (6.8 mV for the committed sizes, 2.6 to 4.4 mV for
+   larger pairs).
+
+The offset only falls with more gm/Id in the pair or a longer integration before the
+latch engages, and both slow the decision at ss: 2 mV would cost about 1.55 to 1.6 ns. The
+committed design keeps the fewest misses in the loop, and the settle bench, which takes
+its DAC bits from this comparator, meets 14 ns at ss with it. The offset row stays on the
+open-item list with the committed design's 3.64 mV.
