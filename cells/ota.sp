@@ -7,23 +7,24 @@
 * Main path
 * ---------------------------------------------------------------------------
 * tail and input pair
-XMTAIL  TAIL   VBP    VDDA   VDDA  sg13_lv_pmos w=140u l=0.5u ng=14   ad=26.6p as=29.6p pd=145.32u ps=165.92u
-XMINP   FOLDN  INP    TAIL   TAIL  sg13_lv_pmos w=64u l=0.2u ng=8     ad=12.16p as=14.56p pd=67.04u ps=83.64u   $ gm/Id near 18
+XMTAIL  TAIL   VBP    VDDA   VDDA  sg13_lv_pmos w=280u l=0.5u ng=28   ad=53.2p as=56.2p pd=290.6u ps=311.2u   $ 280 uA, for recovery from the sampling load in P1
+XMINP   FOLDN  INP    TAIL   TAIL  sg13_lv_pmos w=64u l=0.2u ng=8     ad=12.16p as=14.56p pd=67.04u ps=83.64u   $ gm/Id near 14
 XMINN   FOLDP  INN    TAIL   TAIL  sg13_lv_pmos w=64u l=0.2u ng=8     ad=12.16p as=14.56p pd=67.04u ps=83.64u
 
-* folding sinks, short enough that the CMFB node stays light for a fast loop
-XMSKP   FOLDP  VBN    VSS    VSS   sg13_lv_nmos w=20u l=0.5u ng=8     ad=3.8p as=4.55p pd=23.04u ps=28.64u
-XMSKN   FOLDN  VBN    VSS    VSS   sg13_lv_nmos w=20u l=0.5u ng=8     ad=3.8p as=4.55p pd=23.04u ps=28.64u
+* folding sinks; the CMFB pair stays small to keep the CMFB node light, so the
+* switched-capacitor level converges within about ten cycles
+XMSKP   FOLDP  VBN    VSS    VSS   sg13_lv_nmos w=57.5u l=0.5u ng=23  ad=11.3p as=11.3p pd=69.04u ps=69.04u   $ carries the added current
+XMSKN   FOLDN  VBN    VSS    VSS   sg13_lv_nmos w=57.5u l=0.5u ng=23  ad=11.3p as=11.3p pd=69.04u ps=69.04u
 XMSCP   FOLDP  CMFB   VSS    VSS   sg13_lv_nmos w=20u l=0.5u ng=8     ad=3.8p as=4.55p pd=23.04u ps=28.64u
 XMSCN   FOLDN  CMFB   VSS    VSS   sg13_lv_nmos w=20u l=0.5u ng=8     ad=3.8p as=4.55p pd=23.04u ps=28.64u
 
 * cascodes and top sources
-XMNCP   OUTP   GNP    FOLDP  VSS   sg13_lv_nmos w=16u l=0.3u ng=8     ad=3.04p as=3.64p pd=19.04u ps=23.64u
-XMNCN   OUTN   GNN    FOLDN  VSS   sg13_lv_nmos w=16u l=0.3u ng=8     ad=3.04p as=3.64p pd=19.04u ps=23.64u
-XMPCP   OUTP   GPP    TOPP   VDDA  sg13_lv_pmos w=48u l=0.2u ng=8     ad=9.12p as=10.92p pd=51.04u ps=63.64u
-XMPCN   OUTN   GPN    TOPN   VDDA  sg13_lv_pmos w=48u l=0.2u ng=8     ad=9.12p as=10.92p pd=51.04u ps=63.64u
-XMPSP   TOPP   VBP    VDDA   VDDA  sg13_lv_pmos w=80u l=0.5u ng=8     ad=15.2p as=18.2p pd=83.04u ps=103.64u
-XMPSN   TOPN   VBP    VDDA   VDDA  sg13_lv_pmos w=80u l=0.5u ng=8     ad=15.2p as=18.2p pd=83.04u ps=103.64u
+XMNCP   OUTP   GNP    FOLDP  VSS   sg13_lv_nmos w=32u l=0.3u ng=16    ad=6.08p as=6.68p pd=38.08u ps=42.68u
+XMNCN   OUTN   GNN    FOLDN  VSS   sg13_lv_nmos w=32u l=0.3u ng=16    ad=6.08p as=6.68p pd=38.08u ps=42.68u
+XMPCP   OUTP   GPP    TOPP   VDDA  sg13_lv_pmos w=96u l=0.2u ng=16    ad=18.24p as=20.04p pd=102.1u ps=114.7u
+XMPCN   OUTN   GPN    TOPN   VDDA  sg13_lv_pmos w=96u l=0.2u ng=16    ad=18.24p as=20.04p pd=102.1u ps=114.7u
+XMPSP   TOPP   VBP    VDDA   VDDA  sg13_lv_pmos w=160u l=0.5u ng=16   ad=30.4p as=33.4p pd=166.1u ps=186.7u
+XMPSN   TOPN   VBP    VDDA   VDDA  sg13_lv_pmos w=160u l=0.5u ng=16   ad=30.4p as=33.4p pd=166.1u ps=186.7u
 
 * ---------------------------------------------------------------------------
 * Cascode boosters
@@ -33,19 +34,19 @@ XMPSN   TOPN   VBP    VDDA   VDDA  sg13_lv_pmos w=80u l=0.5u ng=8     ad=15.2p a
 * saturation at 1.08 V and the large gate stays off the booster's output.
 
 * NMOS cascodes: FOLD held at VBNC
-XMNBTP  NBSP   VBP    VDDA   VDDA  sg13_lv_pmos w=10u l=0.5u ng=1     ad=3p as=3p pd=20.6u ps=20.6u
-XMNBRP  NBDP   VBNC   NBSP   NBSP  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMNBSP  NBYP   FOLDP  NBSP   NBSP  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMNBDP  NBDP   NBDP   VSS    VSS   sg13_lv_nmos w=1u l=0.5u ng=1      ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMNBMP  NBYP   NBDP   VSS    VSS   sg13_lv_nmos w=1u l=0.5u ng=1      ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMNBTP  NBSP   VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u   $ 20 uA, so the booster outruns the main loop
+XMNBRP  NBDP   VBNC   NBSP   NBSP  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMNBSP  NBYP   FOLDP  NBSP   NBSP  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMNBDP  NBDP   NBDP   VSS    VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMNBMP  NBYP   NBDP   VSS    VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMNBFP  VSS    NBYP   GNP    GNP   sg13_lv_pmos w=30u l=0.5u ng=3     ad=7.2p as=7.2p pd=41.44u ps=41.44u      $ weak inversion, low Vsg
 XMNBIP  GNP    VBP    VDDA   VDDA  sg13_lv_pmos w=10u l=0.5u ng=1     ad=3p as=3p pd=20.6u ps=20.6u
 
-XMNBTN  NBSN   VBP    VDDA   VDDA  sg13_lv_pmos w=10u l=0.5u ng=1     ad=3p as=3p pd=20.6u ps=20.6u
-XMNBRN  NBDN   VBNC   NBSN   NBSN  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMNBSN  NBYN   FOLDN  NBSN   NBSN  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMNBDN  NBDN   NBDN   VSS    VSS   sg13_lv_nmos w=1u l=0.5u ng=1      ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMNBMN  NBYN   NBDN   VSS    VSS   sg13_lv_nmos w=1u l=0.5u ng=1      ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMNBTN  NBSN   VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNBRN  NBDN   VBNC   NBSN   NBSN  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMNBSN  NBYN   FOLDN  NBSN   NBSN  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMNBDN  NBDN   NBDN   VSS    VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMNBMN  NBYN   NBDN   VSS    VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMNBFN  VSS    NBYN   GNN    GNN   sg13_lv_pmos w=30u l=0.5u ng=3     ad=7.2p as=7.2p pd=41.44u ps=41.44u
 XMNBIN  GNN    VBP    VDDA   VDDA  sg13_lv_pmos w=10u l=0.5u ng=1     ad=3p as=3p pd=20.6u ps=20.6u
 
@@ -55,16 +56,16 @@ XMPBRP  PBDP   VBPC   PBSP   VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as
 XMPBSP  PBYP   TOPP   PBSP   VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMPBDP  PBDP   PBDP   VDDA   VDDA  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMPBMP  PBYP   PBDP   VDDA   VDDA  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBFP  VDDA   PBYP   GPP    VSS   sg13_lv_nmos w=4u l=1u ng=1        ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMPBIP  GPP    VBN    VSS    VSS   sg13_lv_nmos w=2.5u l=0.5u ng=1    ad=0.75p as=0.75p pd=5.6u ps=5.6u
+XMPBFP  VDDA   PBYP   GPP    VSS   sg13_lv_nmos w=12u l=1u ng=3       ad=2.88p as=2.88p pd=17.44u ps=17.44u
+XMPBIP  GPP    VBN    VSS    VSS   sg13_lv_nmos w=7.5u l=0.5u ng=3    ad=1.8p as=1.8p pd=11.44u ps=11.44u   $ 35 uA, so the booster loop does not ring
 
 XMPBTN  PBSN   VBN    VSS    VSS   sg13_lv_nmos w=2.5u l=0.5u ng=1    ad=0.75p as=0.75p pd=5.6u ps=5.6u
 XMPBRN  PBDN   VBPC   PBSN   VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMPBSN  PBYN   TOPN   PBSN   VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMPBDN  PBDN   PBDN   VDDA   VDDA  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMPBMN  PBYN   PBDN   VDDA   VDDA  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBFN  VDDA   PBYN   GPN    VSS   sg13_lv_nmos w=4u l=1u ng=1        ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMPBIN  GPN    VBN    VSS    VSS   sg13_lv_nmos w=2.5u l=0.5u ng=1    ad=0.75p as=0.75p pd=5.6u ps=5.6u
+XMPBFN  VDDA   PBYN   GPN    VSS   sg13_lv_nmos w=12u l=1u ng=3       ad=2.88p as=2.88p pd=17.44u ps=17.44u
+XMPBIN  GPN    VBN    VSS    VSS   sg13_lv_nmos w=7.5u l=0.5u ng=3    ad=1.8p as=1.8p pd=11.44u ps=11.44u
 
 * ---------------------------------------------------------------------------
 * Switched-capacitor CMFB
@@ -81,11 +82,11 @@ XCSN    SON    SCN    cap_cmim w=3.5u l=3.5u
 
 * transfer in p1
 XMTOPN  OUTP   P1     SOP    VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1   ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMTOPP  OUTP   P1B    SOP    VDDA  sg13_lv_pmos w=0.5u l=0.13u ng=1   ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMTOPP  OUTP   P1B    SOP    VDDA  sg13_lv_pmos w=0.3u l=0.13u ng=1   ad=0.09p as=0.09p pd=1.2u ps=1.2u   $ narrow, because its turn-off charge follows the output level
 XMTCP   CMFB   P1     SCP    VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1   ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMTCPB  CMFB   P1B    SCP    VDDA  sg13_lv_pmos w=0.5u l=0.13u ng=1   ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMTONN  OUTN   P1     SON    VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1   ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMTONP  OUTN   P1B    SON    VDDA  sg13_lv_pmos w=0.5u l=0.13u ng=1   ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMTONP  OUTN   P1B    SON    VDDA  sg13_lv_pmos w=0.3u l=0.13u ng=1   ad=0.09p as=0.09p pd=1.2u ps=1.2u
 XMTCN   CMFB   P1     SCN    VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1   ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMTCNB  CMFB   P1B    SCN    VDDA  sg13_lv_pmos w=0.5u l=0.13u ng=1   ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
