@@ -430,3 +430,76 @@ corners, ends 0.79 to 1.29 ns before the next P1D and holds the comparator's inp
 in the loop model. The new gates' charge injection changes the summing weights by 1.3 to
 3.6%, which the loop shapes, and it cannot reach the integrators because their right
 plates open first. No device sees more than the supply.
+
+6 Repairs of the first circuit
+==============================
+
+The review of the first circuit ("Design review of the osaquad plan", section "Review of
+the first circuit") raised R3-1 to R3-9. The repairs follow the plan as it now reads, so
+they needed no review of their own. The table below gives what was done for each finding
+and the run that covers it. "Design run" means a `signoff sim` run of the named bench on
+this circuit, "CI run" the sign-off run recorded in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - label
+     - repair
+     - covered by
+   * - R3-1
+     - Every mid-rail switch is an NMOS device with a local bootstrap (bootsw.sp) or a
+       boosted P2D phase referenced to VCM (bootvcm.sp). Once settled, no two terminals of
+       a device see more than the supply, except the main switch's gate against its bulk
+       while its channel is formed (up to 1.99 V at tt), and for a few hundred picoseconds
+       after the clock edge the far side's old level adds up to 0.25 V.
+     - The switch bench (design runs at tt and ss, -20 C: 120 to 350 Ohm over VCM +- 0.3 V
+       at ss, -20 C); rows settling, iq_ratio and sqnr at every corner in the CI run.
+   * - R3-2
+     - T lowers the reference rails of all four Cs units of one side by 0.15 V, from a
+       resistor string on the references, through the DAC's own switches, so the DAC
+       gain applies to Y + T/4.
+     - Ratio bench, injection weight per path and row inj_iq_ratio (at most 0.1%) in the
+       CI run. The model test of the T-path taps waits for the model.
+   * - R3-3
+     - strongarm.sp holds a PMOS-input StrongARM latch with a NAND SR latch, reset inside
+       P2, and the summing nodes are reset to VREFN.
+     - Comparator bench: row comparator_offset over 30 samples in the CI run (missed,
+       design failure 15); decision time at ss from design runs, 1.55 ns at -20 C and
+       1.37 ns at 85 C.
+   * - R3-4
+     - The settle bench takes the DAC bits that change from comparators of the design,
+       fired by the clock generator 1 mV past threshold, and its Q path goes from +1 to
+       -1 with such a decision in the measured cycle.
+     - Row settling in the CI run.
+   * - R3-5
+     - The ota bench adds a sampling-phase loop (feedback through the integrating
+       capacitors, 32 units through the bootstrapped sampling switch), and the settle
+       bench reads the sampled plates when P1 falls against the value held at the end of
+       an 80 ns integrating phase. P1 is the edge that fixes the branches' charge, since
+       their right plates open on it; the comparators kick the plates between P1 and P1D.
+     - Rows ota_pm_sample, ota_cm_pm_sample and sample_error in the CI run.
+   * - R3-6
+     - The loss was traced to the unsettled plates and the comparator's missed decisions
+       (design failure 14). The repaired circuit gives 48.2 dB at tt against 49.3 dB for the
+       ideal loop.
+     - Row sqnr_tt in the CI run; the agreement row waits for the model.
+   * - R3-7
+     - Not repaired. The bootstrapped switches raised the whole-modulator transient from
+       about 21 to about 34 CPU-minutes.
+     - Section 4, from the CI run; the aim stays on the open-item list.
+   * - R3-8
+     - Done before these repairs (section 3.1): 53% of the recorded cycles kept equal
+       codes at ngspice's default truncation tolerance.
+     - The run of section 3.1.
+   * - R3-9
+     - The plan's budgets were corrected before these repairs. With the new switch gate
+       loads a copy of the clock generator's deck reads a P1-to-P1D delay of 0.18 ns at ff,
+       under the 0.2 ns of the plan's table; the boosted gates fall 0.08 ns later, so the
+       sampling switches still open 0.26 ns after P1.
+     - Clock generator and ratio benches (design runs).
+
+Every transistor bench now starts from its operating point with the latches held by
+initial conditions (code 0 at every comparator's output latch, the test latches low), or,
+in the start-up bench, from every node at 0 V. A free operating point had left every SR
+latch at its metastable point.
