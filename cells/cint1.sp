@@ -48,7 +48,7 @@ XCCIP6  RIP SW1QN cap_cmim w=5u l=5u
 XCCIP7  RIP SW1QN cap_cmim w=5u l=5u
 XCCIP8  RIP SW1QN cap_cmim w=5u l=5u
 * right-plate switches
-XMRIP    RIP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 21 units in 14 ns
+XMRIP    RIP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 20 units in 14 ns
 XMSIP    RIP P2 SIP VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ in the loop; 4u keeps its pole far above 1 GHz
 * input sampling on the DAC halves, gates boosted above XIP
 XBXIP    VDDA VSS P1D P1DB XIP GXIP bootsw
@@ -97,7 +97,7 @@ XCCIN6  RIN SW1QP cap_cmim w=5u l=5u
 XCCIN7  RIN SW1QP cap_cmim w=5u l=5u
 XCCIN8  RIN SW1QP cap_cmim w=5u l=5u
 * right-plate switches
-XMRIN    RIN P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 21 units in 14 ns
+XMRIN    RIN P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 20 units in 14 ns
 XMSIN    RIN P2 SIN VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ in the loop; 4u keeps its pole far above 1 GHz
 * input sampling on the DAC halves, gates boosted above XIN
 XBXIN    VDDA VSS P1D P1DB XIN GXIN bootsw
@@ -146,7 +146,7 @@ XCCQP6  RQP SW1IP cap_cmim w=5u l=5u
 XCCQP7  RQP SW1IP cap_cmim w=5u l=5u
 XCCQP8  RQP SW1IP cap_cmim w=5u l=5u
 * right-plate switches
-XMRQP    RQP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 21 units in 14 ns
+XMRQP    RQP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 20 units in 14 ns
 XMSQP    RQP P2 SQP VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ in the loop; 4u keeps its pole far above 1 GHz
 * input sampling on the DAC halves, gates boosted above XQP
 XBXQP    VDDA VSS P1D P1DB XQP GXQP bootsw
@@ -195,7 +195,7 @@ XCCQN6  RQN SW1IN cap_cmim w=5u l=5u
 XCCQN7  RQN SW1IN cap_cmim w=5u l=5u
 XCCQN8  RQN SW1IN cap_cmim w=5u l=5u
 * right-plate switches
-XMRQN    RQN P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 21 units in 14 ns
+XMRQN    RQN P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 20 units in 14 ns
 XMSQN    RQN P2 SQN VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ in the loop; 4u keeps its pole far above 1 GHz
 * input sampling on the DAC halves, gates boosted above XQN
 XBXQN    VDDA VSS P1D P1DB XQN GXQN bootsw

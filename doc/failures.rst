@@ -275,7 +275,7 @@ phase and lead-in as before. The remaining 1.1 dB at tt lies within the 2 dB tha
 code-locked agreement with the model will carry it.
 
 15 The StrongARM misses its offset budget
-========================================
+=========================================
 
 The comparator is a StrongARM latch with a PMOS input pair on summing nodes reset near
 VREFN, 29 devices, and its own bench (comparator, design runs of `signoff sim`) drives it
@@ -305,3 +305,32 @@ latch engages, and both slow the decision at ss: 2 mV would cost about 1.55 to 1
 committed design keeps the fewest misses in the loop, and the settle bench, which takes
 its DAC bits from this comparator, meets 14 ns at ss with it. The offset row stays on the
 open-item list with the committed design's 3.64 mV.
+
+16 The outputs missed their held value when the sampling phase ended
+=====================================================================
+
+The settle bench reads the sampled plates when P1 falls against the value held at the
+end of an 80 ns integrating phase. With the bootstrapped switches and the first OTA it
+read 0.12, 0.15 and 0.24% at ss and -20, 27 and 85 C against the 0.1% row (design runs),
+worst on the second integrator. Connecting 32 units (24 for cint2) that sat at VCM pulls
+the output down by about two thirds of its value, and it recovered with a 1.9 to 2.1 ns
+time constant. Behind that were three smaller effects: the PMOS and then the NMOS cascode
+booster rang at 220 to 330 MHz, lightly damped; every plate takes a common-mode kick of
+-4 to -6 mV when P1 falls, of which 1.5 to 2% turns differential, partly from the CMFB
+transfer switches at the outputs; and the common-mode loop, which crosses only 40 to
+57 MHz in P1, leaves a few mV of the 55 mV dip when the load connects. Slewing, the
+summing node's P2 switches and a final value apart from the held one were ruled out.
+
+More current did it. The OTA now runs 280 uA in its tail and top sources (twice the first
+cut, with the folding sinks on VBN taking the added current so that the CMFB node keeps
+its load), with faster, damped boosters and 0.3u PMOS halves on the output side of the
+CMFB. The settle bench then reads 0.095, 0.058 and 0.071% at ss, 0.015 to 0.023% at tt and
+0.036 to 0.063% at ff, and settle_ns 8.7 to 11.0 ns everywhere (design runs). The costs
+are power, about 0.45 mW more for each OTA (an estimate from the ota bench), and gain
+margin: 60.4 dB at ss, 85 C against the 60 dB row, down from 62.3 dB, since the longer
+channels that would restore it slowed the sampling phase at ss, 85 C (0.115%). Among
+the sizings tried, 1.5 times the current with the first boosters left the error at 0.14 to
+0.15% because the boosters rang, and 1.5 times with damped boosters at 0.105%. The figure
+at ss, -20 C moves by 0.03 points between the bench's tolerances and reltol 1e-4, so the
+row is met only to about the bench's resolution. The rest of the edge kick comes from the
+right-plate and output-sampling switches of the integrators.
