@@ -478,6 +478,7 @@ this circuit, "CI run" the sign-off run recorded in section 4.
        bench reads the sampled plates when P1 falls against the value held at the end of
        an 80 ns integrating phase. P1 is the edge that fixes the branches' charge, since
        their right plates open on it; the comparators kick the plates between P1 and P1D.
+       The OTA runs twice its first current to meet 0.1% at ss (design failure 16).
      - Rows ota_pm_sample, ota_cm_pm_sample and sample_error in the CI run.
    * - R3-6
      - The loss was traced to the unsettled plates and the comparator's missed decisions
