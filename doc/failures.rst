@@ -307,7 +307,7 @@ its DAC bits from this comparator, meets 14 ns at ss with it. The offset row sta
 open-item list with the committed design's 3.64 mV.
 
 16 The outputs missed their held value when the sampling phase ended
-=====================================================================
+====================================================================
 
 The settle bench reads the sampled plates when P1 falls against the value held at the
 end of an 80 ns integrating phase. With the bootstrapped switches and the first OTA it
@@ -334,3 +334,15 @@ the sizings tried, 1.5 times the current with the first boosters left the error 
 at ss, -20 C moves by 0.03 points between the bench's tolerances and reltol 1e-4, so the
 row is met only to about the bench's resolution. The rest of the edge kick comes from the
 right-plate and output-sampling switches of the integrators.
+
+17 The ratio bench stopped when the test bits first switched the rails
+======================================================================
+
+In the CI sign-off run of commit e73dcff, with the faster OTA, the ratio bench stopped with
+"timestep too small" at node VREFP 130 ns into the run, just after P1D of the first cycle
+with TEN high, at ff and in 3 of its 30 mismatch samples at tt. That is where the test
+latches first switch the DAC's reference rails from VREFP and VREFN to the lowered pair.
+The bench ran at reltol 2e-3 and trtol 40 to save time. Copies of the failing decks at
+trtol 20 ran through at the same CPU time (43 s), and at reltol 1e-3 with trtol 20 in 55
+to 58 s, so the bench now uses trtol 20. The design runs of the ratio bench before the OTA
+change had not shown it.
