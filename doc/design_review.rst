@@ -482,8 +482,8 @@ this circuit, "CI run" the sign-off run recorded in section 4.
      - Rows ota_pm_sample, ota_cm_pm_sample and sample_error in the CI run.
    * - R3-6
      - The loss was traced to the unsettled plates and the comparator's missed decisions
-       (design failure 14). The repaired circuit gives 48.2 dB at tt against 49.3 dB for the
-       ideal loop.
+       (design failure 14). The repaired circuit gives 47.3 dB at tt against 49.3 dB for the
+       ideal loop, within the 256-cycle record's spread over tone phase.
      - Row sqnr_tt in the CI run; the agreement row waits for the model.
    * - R3-7
      - Not repaired. The bootstrapped switches raised the whole-modulator transient from

@@ -149,7 +149,8 @@ the comparator clock's rise until P2D rises and is reset inside P2, the summing 
 reset to VREFN by an NMOS switch in P2, and the threshold plates stay driven until P2D.
 In 24-cycle copies of the decide bench's deck, 1.25% of its decisions went against their
 input at tt and 2.5% at ss, -20 C, with margins of at most 1.8 and 4.2 mV, about its own
-offset, and the mod bench gives 48.2 dB at tt and 49.1 dB at ss (design runs).
+offset, and the mod bench gives 47.3 dB at tt and ss and 46.3 dB at ff (CI sign-off run of
+commit e73dcff).
 
 9 A StrongARM trial lost its decisions to its own kick
 ======================================================
@@ -268,11 +269,12 @@ showed two causes. The mid-rail transmission gates left the sampled plates unset
 (failure 7): the settle bench, run on that circuit with its sampled-error measurement, read errors of 0.14 to 0.53% of
 the held value when P1 fell, with a 1.6 to 3.7 ns tail in the integrating phase. The
 double-tail comparator missed 2.7 to 4.7% of its decisions (failure 8). With the
-bootstrapped switches and the StrongARM comparator the mod bench gives 48.2 dB at tt and
-49.1 dB at ss (design runs of this change at tt and ss, schematic), with the same tone,
-phase and lead-in as before. The remaining 1.1 dB at tt lies within the 2 dB that the
-256-cycle estimate spreads over tone phase, so it is not attributed to a block. The
-code-locked agreement with the model will carry it.
+bootstrapped switches and the StrongARM comparator the mod bench gave 48.2 dB at tt, 49.1
+dB at ss and 50.5 dB at ff (design runs, schematic), and with the faster OTA of failure 16
+it gives 47.3 dB at tt and ss and 46.3 dB at ff (CI sign-off run of commit e73dcff), with
+the same tone, phase and lead-in as before. The remaining 2 dB at tt lies within the
+2 dB that the 256-cycle estimate spreads over tone phase, so it is not attributed to a
+block. The code-locked agreement with the model will carry it.
 
 15 The StrongARM misses its offset budget
 =========================================
