@@ -84,13 +84,14 @@ VTENS   TENS 0 pwl(0 0 124n 0 124.2n {ten*vddd})
 
 * Looser than the default truncation control. At tt the fitted I-to-Q errors moved
 * by 0.002% against reltol=1e-4 with default truncation, at a fifth of the CPU time.
-* Trtol 40 stopped the run with "timestep too small" at VREFP when the first test bits
-* switched the DAC's rails (ff, and 3 of 30 mismatch samples); 20 did not.
+* Reltol 2e-3 stopped runs with "timestep too small" at VREFP when the test bits
+* switched the DAC's rails (with trtol 40 at ff and in 3 of 30 mismatch samples, with
+* trtol 20 in 1 of 30), so the bench keeps the whole-modulator tolerances.
 * The transient starts from the operating point that gmin stepping finds, with the
 * test latches held low; the codes come from sources, so no other latch is free.
 .ic v(xdac.tis)=0 v(xdac.tqs)=0
 
-.option reltol=2e-3 trtol=20
+.option reltol=1e-3 trtol=20
 .tran 0.2n 817n 0 1n
 
 .control

@@ -271,7 +271,9 @@ six such runs sharing the machine, so they read 10 to 20% above a lone run.
      - 41.4 dB
 
 The ratio bench has no comparator and keeps its I-to-Q errors within 0.002% of the tight
-run at a fifth of the time, so it runs at reltol 2e-3 and trtol 40. The settle bench
+run at a fifth of the time, so it ran at reltol 2e-3 and trtol 40. With the repaired
+circuit that setting stopped runs with "timestep too small", and the bench now keeps the
+whole-modulator tolerances (design failure 17). The settle bench
 carries the quantizers as loads and runs at the whole-modulator tolerances. The
 whole-modulator runs keep their tolerances, for two reasons. Their SQNR moved by 6 dB
 with the tolerances alone, which the comparator's missed decisions explain (failure 8 of

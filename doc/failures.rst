@@ -345,6 +345,9 @@ In the CI sign-off run of commit e73dcff, with the faster OTA, the ratio bench s
 with TEN high, at ff and in 3 of its 30 mismatch samples at tt. That is where the test
 latches first switch the DAC's reference rails from VREFP and VREFN to the lowered pair.
 The bench ran at reltol 2e-3 and trtol 40 to save time. Copies of the failing decks at
-trtol 20 ran through at the same CPU time (43 s), and at reltol 1e-3 with trtol 20 in 55
-to 58 s, so the bench now uses trtol 20. The design runs of the ratio bench before the OTA
+trtol 20 ran through at the same CPU time (43 s), but the next CI sign-off run (commit
+99627d2) at reltol 2e-3 and trtol 20 stopped the same way in 1 of its 30 samples, at
+193 ns. Copies of all three failing decks ran through at reltol 1e-3 with trtol 20, and at
+reltol 2e-3 with trtol 10, so the bench now keeps the whole-modulator tolerances, reltol
+1e-3 and trtol 20, at about 60 s a run. The design runs of the ratio bench before the OTA
 change had not shown it.
