@@ -304,14 +304,13 @@ StrongARM trial comparator) are recorded with their figures in the design failur
 ==================================
 
 The table below gives the wall-clock time of each bench run in the CI sign-off run of
-this circuit (`.ci/run` on a clean clone of commit ec7c0c6, 8 cores, eight runs at a
+the repaired circuit (`.ci/run` on a clean clone of commit 81cda79, 8 cores, eight runs at a
 time), from the times of the files in each run folder, beside the budget of the plan
-(architecture, section 7).
-The run took 26 min of wall-clock time for the whole of `.ci/run` and 116 CPU-minutes in
-its simulations, with no other simulation on the machine. The CI run before it, of the same
-circuit, took 29 min and 130 CPU-minutes with one other simulation sharing the machine for
-14 minutes, and the first CI runs of this circuit took 38 and 44 min and 216 and 247
-CPU-minutes, before the ratio and settle benches were loosened.
+(architecture, section 7). The run took 35 min of wall-clock time for the whole of `.ci/run`
+and 173 CPU-minutes in its simulations, with no other simulation on the machine. The
+two CI runs of this circuit before it (commits e73dcff and 99627d2, the ratio bench at
+looser tolerances) took 34 and 41 min and 167 and 195 CPU-minutes. The CI run of the first
+circuit (commit ec7c0c6) took 26 min and 116 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -324,35 +323,42 @@ CPU-minutes, before the ratio and settle benches were loosened.
      - budget
    * - ota
      - 9
-     - 0.6 to 0.7 min
-     - 5.5 min
+     - 0.7 to 1.0 min
+     - 7.5 min
      - 6 min
    * - settle
      - 9
-     - 1.2 to 1.4 min
-     - 11.5 min
+     - 1.6 to 1.9 min
+     - 16.2 min
      - 14 min
    * - ratio
      - 33
-     - 0.5 to 0.8 min
-     - 20.9 min
+     - 1.0 to 1.5 min
+     - 40.3 min
      - 31 min
    * - mod
      - 3
-     - 19.6 to 21.7 min
-     - 62.6 min
+     - 25.1 to 27.3 min
+     - 79.6 min
      - 36 min
    * - startup
      - 3
-     - 4.8 to 5.2 min
-     - 15.2 min
+     - 6.1 to 6.7 min
+     - 19.3 min
      - 9 min
+   * - comparator
+     - 30
+     - 0.3 to 0.4 min
+     - 9.7 min
+     - none
 
 signoff starts the runs in the order of the locked rows, so the three whole-modulator
-runs begin 4.5 min in and set the wall-clock time. The ota, ratio and settle benches are
-within their budgets. The whole-modulator and start-up runs are not, and with the model,
-the logic, the layout and the faults still to come the total would pass 150 CPU-minutes.
-The whole-modulator transient is the item to cut (sections 3.1 and 3.2).
+runs begin 7.6 min in and set the wall-clock time. The whole run is over both the
+30-minute aim and the 150 CPU-minute budget, before the model, the logic, the layout and the
+faults are added. The whole-modulator transient, which the bootstrapped switches raised
+from about 21 to 25 to 27 CPU-minutes in this run (726 transistors against 596), is the item to cut,
+followed by the start-up bench. The comparator bench's 30 samples, a row of the project's
+own, have no line in the plan's budget.
 
 5 Review of a proposed quantizer change
 =======================================
@@ -489,7 +495,7 @@ this circuit, "CI run" the sign-off run recorded in section 4.
      - Row sqnr_tt in the CI run; the agreement row waits for the model.
    * - R3-7
      - Not repaired. The bootstrapped switches raised the whole-modulator transient from
-       about 21 to about 34 CPU-minutes.
+       about 21 to 25 to 27 CPU-minutes in the CI run of section 4.
      - Section 4, from the CI run; the aim stays on the open-item list.
    * - R3-8
      - Done before these repairs (section 3.1): 53% of the recorded cycles kept equal

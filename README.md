@@ -42,7 +42,7 @@ P is a crossing of differential wires.
 ## 2 Results
 
 All figures below come from one CI sign-off run (`.ci/run` on a clean clone of commit
-99627d2, 8 cores, which runs `signoff run signoff/osaquad.toml` and leaves
+81cda79, 8 cores, which runs `signoff run signoff/osaquad.toml` and leaves
 build/signoff/osaquad/report.json). Every figure is simulated from the schematic, since
 nothing is drawn yet. Each row is run at tt, ss and ff (ota and settle also at -20, 27 and
 85 C each), and the worst figure is given with its corner. Rows not yet met, and every part
@@ -54,8 +54,8 @@ not built yet, are listed in signoff/pending, which CI prints.
 | ota_pm | >= 55 deg | 75.5 deg (75.5 to 91.5) | ff -20 C | schematic | met |
 | ota_cm_pm | >= 45 deg | 86.3 deg (86.3 to 89.7) | ff -20 C | schematic | met |
 | settling | <= 14 ns | 11.0 ns (8.7 to 11.0) | ss 85 C | schematic | met |
-| iq_ratio | <= 0.1 % | RATIO_IQ | RATIO_IQ_WHERE | schematic | met |
-| iq_ratio_random | sigma <= 0.25 % | RATIO_RANDOM | tt | schematic | met |
+| iq_ratio | <= 0.1 % | 0.023 % (0.007 to 0.023) | ss | schematic | met |
+| iq_ratio_random | sigma <= 0.25 % | 0.133 % over 30 samples | tt | schematic | met |
 | sqnr_tt | >= 40 dB | 47.3 dB | tt | schematic | met |
 | sqnr | >= 36 dB | 46.3 dB (46.3 to 47.3) | ff | schematic | met |
 | power | <= 11 mW | 4.08 mW | tt | schematic | met |
@@ -69,7 +69,7 @@ The project adds rows of its own, judged in the same run.
 | ota_pm_sample (sampling phase) | >= 55 deg | 82.5 deg (82.5 to 90.7) | ff 85 C | schematic | met |
 | ota_cm_pm_sample | >= 45 deg | 80.3 deg (80.3 to 100.8) | ss -20 C | schematic | met |
 | sample_error (plates against the held output when P1 falls) | <= 0.1 % | 0.095 % (0.015 to 0.095) | ss -20 C | schematic | met |
-| inj_iq_ratio (I-to-Q error of the injection weights) | <= 0.1 % | RATIO_INJ | RATIO_INJ_WHERE | schematic | met |
+| inj_iq_ratio (I-to-Q error of the injection weights) | <= 0.1 % | 0.037 % (0.006 to 0.037) | ss | schematic | met |
 | comparator_offset | sigma <= 2 mV | 3.64 mV over 30 samples | tt | schematic | missed |
 
 The comparator's offset misses its budget after three recorded attempts (design failures,
@@ -82,13 +82,17 @@ The same run printed these further figures of the benches.
 
 | figure | value | bench, corner |
 |---|---|---|
-| injection weight, I and Q (share of the DAC step) | RATIO_WEIGHTS | ratio, tt |
+| injection weight, I and Q (share of the DAC step) | 0.25001 and 0.25003 | ratio, tt |
 | image level (noise in the image band, 256 points) | -12.3 dBc | mod, tt |
 
-CI_TIMES
+The CI run took 35 min of wall-clock time and 173 CPU-minutes, over the plan's 30 minutes
+and 150 CPU-minutes. Each whole-modulator transient takes 25.1 to 27.3 CPU-minutes, against the
+10-minute aim, which stays on the open-item list after three recorded attempts (design
+review record, sections 3.2 and 4).
 
-The spectrum of the typical run (`make demo`, mod bench at tt, 256-cycle Hann record)
-is shown below.
+The spectrum of that CI run's typical whole-modulator transient (256-cycle Hann record,
+drawn by `python3 -m meas.plot` from its mod folder at tt; `make demo` draws it from a fresh
+run) is shown below.
 
 ![spectrum](doc/spectrum.png)
 
