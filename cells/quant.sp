@@ -22,8 +22,9 @@ XNXVN    SXN P2DV VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8
 * THHI steps up by 0.3 V and THLO down by 0.3 V once P2D falls, after the
 * summing nodes have opened on P2, and both stay driven until P2D rises. Released
 * with P1D they took the comparator's kick through unequal switches and shifted
-* the threshold by about 8 mV; the widths equalise the two paths.
-XMTH     THHI P2D VREFP VDDD sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u  $ about 200 Ohm, as XMTL
+* the threshold by about 8 mV; the widths equalise the two paths. XMTH sits in a
+* well on VREFP, as do the DAC's PMOS devices, so it cannot back-power VDDD.
+XMTH     THHI P2D VREFP VREFP sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u  $ about 200 Ohm, as XMTL
 XMTL     THLO P2DB VREFN VSS sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ about 200 Ohm
 XNTHV    THHI P2DV VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNTLV    THLO P2DV VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
