@@ -1,4 +1,4 @@
-* front.sp  clock, bias, first integrator and DAC, bits from the bench
+* front.sp  clock, bias, first integrator and DAC
 
 .include ../cells/clkgen.sp
 .include ../cells/bias.sp
@@ -15,19 +15,13 @@ XDAC    VDDD 0 VREFP VREFN P1D P1DB P2D P2DB TEN TI TQ
 + DIH DIHB DIL DILB DQH DQHB DQL DQLB
 + DIPA DIPB DINA DINB DQPA DQPB DQNA DQNB dac
 
-* bit complements and source impedance of the bench's logic
-BDIHB   DIHBS 0 V={vddd} - v(DIHS)
-BDILB   DILBS 0 V={vddd} - v(DILS)
-BDQHB   DQHBS 0 V={vddd} - v(DQHS)
-BDQLB   DQLBS 0 V={vddd} - v(DQLS)
-RDIH    DIHS DIH 100
-RDIHB   DIHBS DIHB 100
-RDIL    DILS DIL 100
-RDILB   DILBS DILB 100
-RDQH    DQHS DQH 100
-RDQHB   DQHBS DQHB 100
-RDQL    DQLS DQL 100
-RDQLB   DQLBS DQLB 100
+* bench logic for one DAC bit, with its complement and source impedance
+.subckt benchbit source bit bitb
+BB      sourceb 0 V={vddd} - v(source)
+RB      source bit 100
+RBB     sourceb bitb 100
+.ends benchbit
+
 RCLK    CLKS CLK 100
 RXIP    XIPS XIP 1k
 RXIN    XINS XIN 1k

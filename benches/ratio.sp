@@ -28,6 +28,10 @@ XLQP2   SW1QP VREFN cap_cmim w=5u l=70u
 XLQN2   SW1QN VREFN cap_cmim w=5u l=70u
 
 VCLK    CLKS 0 pulse(0 {vddd} {delay} 0.2n 0.2n {period/2-0.2n} {period})
+XBIH    DIHS DIH DIHB benchbit
+XBIL    DILS DIL DILB benchbit
+XBQH    DQHS DQH DQHB benchbit
+XBQL    DQLS DQL DQLB benchbit
 RTI     TIS TI 100
 RTQ     TQS TQ 100
 RTEN    TENS TEN 100

@@ -1,4 +1,4 @@
-* rig.sp  modulator blocks with the DAC bits driven by the bench
+* rig.sp  modulator blocks, the DAC bits left to the bench
 
 .include front.sp
 .include ../cells/strongarm.sp

@@ -44,39 +44,39 @@ VXQN    XQNS 0 pwl(0 {vcm} 214.94n {vcm} 215.44n {vcm + side/2} 246.19n {vcm + s
 * Codes: YI = -1, -1, 0 and YQ = -1, +1, -1 in cycles 6, 7, 8, else 0
 * ---------------------------------------------------------------------------
 * The bits that change come from comparators of the design, fired by the clock
-* generator and driven 1 mV past threshold, so their delay is this corner's. The
-* inputs change 10 ns after each CLK fall, in the integrating phase before the
-* cycle whose code they set. YQ goes from +1 to -1 in cycle 8 with such a late
-* decision.
+* generator, driven 1 mV past threshold and loaded by the DAC's reference
+* inverters, so their delay is this corner's. The inputs change 10 ns after each
+* CLK fall, in the integrating phase before the cycle whose code they set. YQ goes
+* from +1 to -1 in cycle 8 with such a late decision.
 .param period=31.25n vdec=1m
 .param tin1={19.725n + 10n + 5*period} tin2={tin1 + period} tin3={tin2 + period}
 VDIH    DIHS 0 0
+XBIH    DIHS DIH DIHB benchbit
 VCIL    CILS 0 pwl(0 {vdec} {tin1} {vdec} {tin1 + 0.2n} {-vdec} {tin3} {-vdec} {tin3 + 0.2n} {vdec})
 VCQH    CQHS 0 pwl(0 {-vdec} {tin2} {-vdec} {tin2 + 0.2n} {vdec} {tin3} {vdec} {tin3 + 0.2n} {-vdec})
 VCQL    CQLS 0 pwl(0 {vdec} {tin1} {vdec} {tin1 + 0.2n} {-vdec} {tin2} {-vdec} {tin2 + 0.2n} {vdec}
 + {tin3} {vdec} {tin3 + 0.2n} {-vdec})
-XCMPIL  VDDD 0 CILP CILN CKC P2DB QIL QILB strongarm
-XCMPQH  VDDD 0 CQHP CQHN CKC P2DB QQH QQHB strongarm
-XCMPQL  VDDD 0 CQLP CQLN CKC P2DB QQL QQLB strongarm
+XCMPIL  VDDD 0 CILP CILN CKC P2DB DIL DILB strongarm
+XCMPQH  VDDD 0 CQHP CQHN CKC P2DB DQH DQHB strongarm
+XCMPQL  VDDD 0 CQLP CQLN CKC P2DB DQL DQLB strongarm
 XDRIVE  CILS CQHS CQLS CILP CILN CQHP CQHN CQLP CQLN summing
-BDIL    DILS 0 V=v(QIL)
-BDQH    DQHS 0 V=v(QQH)
-BDQL    DQLS 0 V=v(QQL)
-CQIL    QIL 0 30f
-CQILB   QILB 0 30f
-CQQH    QQH 0 30f
-CQQHB   QQHB 0 30f
-CQQL    QQL 0 30f
-CQQLB   QQLB 0 30f
+
+* bit wiring to the DAC and the top's output pins
+XWDIL    DIL 0 cparasitic c=20f
+XWDILB   DILB 0 cparasitic c=20f
+XWDQH    DQH 0 cparasitic c=20f
+XWDQHB   DQHB 0 cparasitic c=20f
+XWDQL    DQL 0 cparasitic c=20f
+XWDQLB   DQLB 0 cparasitic c=20f
 
 * comparator inputs at the summing network's common mode and impedance
-.subckt summing dil dqh dql ilp iln qhp qhn qlp qln
-BILP    ilps 0 V={vsum} + v(dil)/2
-BILN    ilns 0 V={vsum} - v(dil)/2
-BQHP    qhps 0 V={vsum} + v(dqh)/2
-BQHN    qhns 0 V={vsum} - v(dqh)/2
-BQLP    qlps 0 V={vsum} + v(dql)/2
-BQLN    qlns 0 V={vsum} - v(dql)/2
+.subckt summing il qh ql ilp iln qhp qhn qlp qln
+BILP    ilps 0 V={vsum} + v(il)/2
+BILN    ilns 0 V={vsum} - v(il)/2
+BQHP    qhps 0 V={vsum} + v(qh)/2
+BQHN    qhns 0 V={vsum} - v(qh)/2
+BQLP    qlps 0 V={vsum} + v(ql)/2
+BQLN    qlns 0 V={vsum} - v(ql)/2
 RILP    ilps ilp 1k
 RILN    ilns iln 1k
 RQHP    qhps qhp 1k
@@ -100,7 +100,7 @@ VTQ     TQ 0 0
 * The transient starts from the operating point that gmin stepping finds, with
 * every comparator's output latch held at code 0 and the test latches low.
 .ic v(yih)=0 v(yihb)={vddd} v(yil)={vddd} v(yilb)=0 v(yqh)=0 v(yqhb)={vddd} v(yql)={vddd} v(yqlb)=0
-.ic v(qil)={vddd} v(qilb)=0 v(qqh)=0 v(qqhb)={vddd} v(qql)={vddd} v(qqlb)=0
+.ic v(dil)={vddd} v(dilb)=0 v(dqh)=0 v(dqhb)={vddd} v(dql)={vddd} v(dqlb)=0
 .ic v(xdac.tis)=0 v(xdac.tqs)=0
 
 .option reltol=1e-3 trtol=20
