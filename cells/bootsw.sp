@@ -20,7 +20,7 @@ XWGATE   GATE VSS cparasitic c=4f
 * ---------------------------------------------------------------------------
 XMNB     BOT CKB VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ overrides XMNI, so GATE falls in 0.2 ns
 XMPC     VDDA GATE TOP TOP sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMPU     HOLD CK VDDA VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ overrides XMNH when CK falls
+XMPU     HOLD CK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ overrides XMNH when CK falls
 
 * ---------------------------------------------------------------------------
 * Gate drive
@@ -31,7 +31,8 @@ XMPU     HOLD CK VDDA VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=
 XMPT     GATE HOLD TOP TOP sg13_lv_pmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ GATE within 10% in 0.6 ns at ss
 XMNI     BOT GATE IN BOT sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMNH     HOLD GATE BOT BOT sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ weak, only holds HOLD at IN
-XMNK     HOLD CK BOT BOT sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMNK     HOLD CK BOT BOT sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMNS     BOT CK IN BOT sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMND     GATE HOLD BOT BOT sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * ---------------------------------------------------------------------------
