@@ -73,8 +73,9 @@ XWCKC    CKC 0 cparasitic c=30f
 * ---------------------------------------------------------------------------
 * Bench-only switches preset every plate while its own switch is off: input and
 * output plates during P2D, where the DAC or a plate return drives them, and the
-* returned plates during P1D. A 20 uA step into the plate, late in the second on
-* phase, gives the on-resistance.
+* returned plates during P1D. Their 1 kOhm is near the DAC's switches, so a
+* plate edge couples no harder into an off gate than in the modulator. A 20 uA
+* step into the plate, late in the second on phase, gives the on-resistance.
 .model preset sw vt={vddd/2} vh=0.1 ron=1k roff=1e12
 .param ton1={delay + period + 9n} toff1={ton1 + 4n}
 .param ton2={ton1 + period/2} toff2={ton2 + 4n}
@@ -92,9 +93,13 @@ ITEST    0 OUT pwl(0 0 {ton1} 0 {ton1 + 50p} {wtest} {toff1} {wtest} {toff1 + 50
 * ---------------------------------------------------------------------------
 * Signal-tracking switches at VCM - 0.3 V, VCM and VCM + 0.3 V
 * ---------------------------------------------------------------------------
-VLO      LO 0 {vcm - 0.3}
-VMID     MID 0 {vcm}
-VHI      HI 0 {vcm + 0.3}
+* 1 Ohm in each source keeps the step control from stalling on the clock edges
+VLO      LOS 0 {vcm - 0.3}
+VMID     MIDS 0 {vcm}
+VHI      HIS 0 {vcm + 0.3}
+RLO      LOS LO 1
+RMID     MIDS MID 1
+RHI      HIS HI 1
 
 * input sampling of cint1, two halves of 2 units each, plates at a DAC reference
 XINP_LO   VDDA P1D P1DB P2D LO  G_INP_LO  OUT_INP_LO  HI sampler w=4u c=80f
@@ -134,8 +139,10 @@ XQIN_HI   VDDD P1D P1DB P2D HI  G_QIN_HI  OUT_QIN_HI  VCM sampler w=4u c=155f
 
 * W1 and W2 plates, 32 units
 XRET      VDDA 0 P2D P2DB VCM PH_RET bootvcm
-VRET_LO   END_RET_LO 0 {vcm - 0.3}
-VRET_HI   END_RET_HI 0 {vcm + 0.3}
+VRET_LO   END_RET_LOS 0 {vcm - 0.3}
+VRET_HI   END_RET_HIS 0 {vcm + 0.3}
+RRET_LO   END_RET_LOS END_RET_LO 1
+RRET_HI   END_RET_HIS END_RET_HI 1
 XMRET_LO  END_RET_LO PH_RET VCM 0 sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XMRET_HI  END_RET_HI PH_RET VCM 0 sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XMRET_0   PLATE_RET_0 PH_RET VCM 0 sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
@@ -148,8 +155,10 @@ IRET      0 PLATE_RET_0 pwl(0 0 {ton2} 0 {ton2 + 50p} {wtest} {toff2} {wtest} {t
 
 * quantizer X and threshold plates from VDDD, 4 units
 XQRET     VDDD 0 P2D P2DB VCM PH_QRET bootvcm
-VQRET_LO  END_QRET_LO 0 {vcm - 0.3}
-VQRET_HI  END_QRET_HI 0 {vcm + 0.3}
+VQRET_LO  END_QRET_LOS 0 {vcm - 0.3}
+VQRET_HI  END_QRET_HIS 0 {vcm + 0.3}
+RQRET_LO  END_QRET_LOS END_QRET_LO 1
+RQRET_HI  END_QRET_HIS END_QRET_HI 1
 XMQRET_LO END_QRET_LO PH_QRET VCM 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XMQRET_HI END_QRET_HI PH_QRET VCM 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XMQRET_0  PLATE_QRET_0 PH_QRET VCM 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
@@ -168,7 +177,7 @@ IQRET     0 PLATE_QRET_0 pwl(0 0 {ton2} 0 {ton2 + 50p} {wtest} {toff2} {wtest} {
 .csparam ton2   = {ton2}
 .csparam toff2  = {toff2}
 .csparam wtest  = {wtest}
-.tran 10p {delay + 3*period}
+.tran 10p {delay + 3*period - 1n} 0 7p
 
 .control
 run
@@ -178,8 +187,9 @@ run
 * ---------------------------------------------------------------------------
 * Stress is the largest voltage between any two terminals over the whole run,
 * edges included. The main switch's gate-to-bulk is left out while its channel
-* is formed, taken as the gate at least vformed above both channel terminals,
-* and is printed apart as vgb_TYPE_v.
+* is formed, taken as the gate at least vformed above the lower channel
+* terminal, and its largest value is printed apart as vgb_TYPE_v. From there on
+* the surface follows the channel and the oxide sees less than gate to source.
 let t1      = delay + period
 let t2      = t1 + period/2
 let vh      = vdd/2

@@ -20,7 +20,7 @@ XWGATE   GATE VSS cparasitic c=4f
 * ---------------------------------------------------------------------------
 XMNB     BOT CKB VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ overrides XMNI, so GATE falls in 0.2 ns
 XMPC     VDDA GATE TOP TOP sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMPU     HOLD CK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ overrides XMNH when CK falls
+XMPU     HOLD CK VDDA VDDA sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ overrides XMNH when CK falls
 
 * ---------------------------------------------------------------------------
 * Gate drive
@@ -28,11 +28,14 @@ XMPU     HOLD CK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u
 * XMPT's gate HOLD rests at VDDA while CK is low and at IN while CK is high,
 * so XMPT never sees more than the supply. XMNK pulls HOLD down at the rising
 * edge, before GATE is high enough for XMNH to take over.
+* XMNS feeds BOT from IN as soon as CK rises, so BOT no longer floats while
+* XMPT dumps TOP onto GATE (it fell 0.16 V below VSS at ff without it). It is
+* kept narrow because at 1u the sampled W2Q error at ss rose to 0.100 %.
 XMPT     GATE HOLD TOP TOP sg13_lv_pmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ GATE within 10% in 0.6 ns at ss
 XMNI     BOT GATE IN BOT sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMNH     HOLD GATE BOT BOT sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ weak, only holds HOLD at IN
-XMNK     HOLD CK BOT BOT sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMNS     BOT CK IN BOT sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMNK     HOLD CK BOT BOT sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMNS     BOT CK IN BOT sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMND     GATE HOLD BOT BOT sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * ---------------------------------------------------------------------------
@@ -56,9 +59,11 @@ XISO     BOT VDDA cparasitic c=15f  $ well of 6u x 5u
 * so its oxide sees only gate to channel, less than one supply. The n-well of
 * XMPC and XMPT (TOP) stands the same voltage against the substrate as a
 * reverse junction.
-* In the first few hundred picoseconds after CK rises, the side of the main
-* switch away from IN still holds its old level, up to 0.6 V away, and GATE
-* runs ahead of BOT. The main switch's gate-to-drain then exceeds the supply
-* by up to 0.25 V and the other devices by up to 0.2 V.
+* With the phases from the clock generator, BOT now stays within 15 mV of VSS
+* at the rising edge and every pair stays within 1.32 V at tt and ss. At ff the
+* rising edge still exceeds the supply for a few tens of picoseconds. XMNS
+* lifts BOT before XMPT conducts, so TOP runs up to 45 mV ahead of GATE
+* (XMPT, XMPC). The rising CK kicks HOLD 25 mV above VDDA before XMNK conducts
+* (XMNK, XMNH, XMND), and P1DB itself peaks 7 mV above VDDD (XMNB).
 
 .ends bootsw

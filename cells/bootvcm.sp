@@ -43,11 +43,13 @@ XISO     BOT VDDA cparasitic c=25f  $ well of 8u x 6u
 * Voltage stress
 * ---------------------------------------------------------------------------
 * As in bootsw, no two terminals of any device here see more than VDDA once
-* settled. In the first 0.2 ns after CK rises PHASE runs ahead of BOT, and the
-* devices on both see up to 0.15 V more than the supply. The switches on PHASE
-* have one side at VCM. Their far side still holds its sampled level, up to
-* 0.3 V away, when PHASE rises, so their gate-to-drain reaches the supply
-* until the plate has returned. Their gate-to-bulk is VCM plus the boosted
-* swing, 1.5 V at ss and 1.7 V at ff, with the channel formed.
+* settled, and with the phases from the clock generator every pair stays within
+* 1.32 V at tt and ss. At ff the rising edge still exceeds the supply for a few
+* tens of picoseconds. XMNS lifts BOT before XMPT conducts, so TOP runs up to
+* 45 mV ahead of PHASE (XMPT, XMPC), and the rising CK kicks HOLD 25 mV above
+* VDDA (XMNK, XMNH, XMND). The switches on PHASE have one side at VCM and the
+* other at its sampled level, up to 0.3 V away, and stay within the supply.
+* Their gate-to-bulk is VCM plus the boosted swing, up to 1.75 V at ff, with the
+* channel formed.
 
 .ends bootvcm
