@@ -59,11 +59,13 @@ XISO     BOT VDDA cparasitic c=15f  $ well of 6u x 5u
 * so its oxide sees only gate to channel, less than one supply. The n-well of
 * XMPC and XMPT (TOP) stands the same voltage against the substrate as a
 * reverse junction.
-* With the phases from the clock generator, BOT now stays within 15 mV of VSS
+* With the phases from the clock generator, BOT now stays within 30 mV of VSS
 * at the rising edge and every pair stays within 1.32 V at tt and ss. At ff the
-* rising edge still exceeds the supply for a few tens of picoseconds. XMNS
-* lifts BOT before XMPT conducts, so TOP runs up to 45 mV ahead of GATE
-* (XMPT, XMPC). The rising CK kicks HOLD 25 mV above VDDA before XMNK conducts
-* (XMNK, XMNH, XMND), and P1DB itself peaks 7 mV above VDDD (XMNB).
+* edges still exceed the supply for a few tens of picoseconds. XMNS lifts BOT
+* before XMPT conducts, so TOP runs up to 40 mV ahead of GATE (XMPT, XMPC), and
+* the rising CK kicks HOLD 25 mV above VDDA before XMNK conducts (XMNK, XMNH,
+* XMND). When CK falls, XMNB pulls BOT down ahead of GATE (XMNI, 1.34 V). The
+* phases themselves pass a rail by 7 mV, P1DB above VDDD (XMNB) and P1D below
+* VSS (XMPU).
 
 .ends bootsw

@@ -47,9 +47,9 @@ XISO     BOT VDDA cparasitic c=25f  $ well of 8u x 6u
 * 1.32 V at tt and ss. At ff the rising edge still exceeds the supply for a few
 * tens of picoseconds. XMNS lifts BOT before XMPT conducts, so TOP runs up to
 * 45 mV ahead of PHASE (XMPT, XMPC), and the rising CK kicks HOLD 25 mV above
-* VDDA (XMNK, XMNH, XMND). The switches on PHASE have one side at VCM and the
-* other at its sampled level, up to 0.3 V away, and stay within the supply.
-* Their gate-to-bulk is VCM plus the boosted swing, up to 1.75 V at ff, with the
-* channel formed.
+* VDDA (XMNK, XMNH, XMND). P2DB passes VDDD by 7 mV (XMNB).
+* The switches on PHASE have one side at VCM and the other at its sampled
+* level, up to 0.3 V away, and stay within the supply. Their gate-to-bulk is
+* VCM plus the boosted swing, up to 1.75 V at ff, with the channel formed.
 
 .ends bootvcm
