@@ -93,13 +93,9 @@ ITEST    0 OUT pwl(0 0 {ton1} 0 {ton1 + 50p} {wtest} {toff1} {wtest} {toff1 + 50
 * ---------------------------------------------------------------------------
 * Signal-tracking switches at VCM - 0.3 V, VCM and VCM + 0.3 V
 * ---------------------------------------------------------------------------
-* 1 Ohm in each source keeps the step control from stalling on the clock edges
-VLO      LOS 0 {vcm - 0.3}
-VMID     MIDS 0 {vcm}
-VHI      HIS 0 {vcm + 0.3}
-RLO      LOS LO 1
-RMID     MIDS MID 1
-RHI      HIS HI 1
+VLO      LO 0 {vcm - 0.3}
+VMID     MID 0 {vcm}
+VHI      HI 0 {vcm + 0.3}
 
 * input sampling of cint1, two halves of 2 units each, plates at a DAC reference
 XINP_LO   VDDA P1D P1DB P2D LO  G_INP_LO  OUT_INP_LO  HI sampler w=4u c=80f
@@ -139,10 +135,8 @@ XQIN_HI   VDDD P1D P1DB P2D HI  G_QIN_HI  OUT_QIN_HI  VCM sampler w=4u c=155f
 
 * W1 and W2 plates, 32 units
 XRET      VDDA 0 P2D P2DB VCM PH_RET bootvcm
-VRET_LO   END_RET_LOS 0 {vcm - 0.3}
-VRET_HI   END_RET_HIS 0 {vcm + 0.3}
-RRET_LO   END_RET_LOS END_RET_LO 1
-RRET_HI   END_RET_HIS END_RET_HI 1
+VRET_LO   END_RET_LO 0 {vcm - 0.3}
+VRET_HI   END_RET_HI 0 {vcm + 0.3}
 XMRET_LO  END_RET_LO PH_RET VCM 0 sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XMRET_HI  END_RET_HI PH_RET VCM 0 sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XMRET_0   PLATE_RET_0 PH_RET VCM 0 sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
@@ -155,10 +149,8 @@ IRET      0 PLATE_RET_0 pwl(0 0 {ton2} 0 {ton2 + 50p} {wtest} {toff2} {wtest} {t
 
 * quantizer X and threshold plates from VDDD, 4 units
 XQRET     VDDD 0 P2D P2DB VCM PH_QRET bootvcm
-VQRET_LO  END_QRET_LOS 0 {vcm - 0.3}
-VQRET_HI  END_QRET_HIS 0 {vcm + 0.3}
-RQRET_LO  END_QRET_LOS END_QRET_LO 1
-RQRET_HI  END_QRET_HIS END_QRET_HI 1
+VQRET_LO  END_QRET_LO 0 {vcm - 0.3}
+VQRET_HI  END_QRET_HI 0 {vcm + 0.3}
 XMQRET_LO END_QRET_LO PH_QRET VCM 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XMQRET_HI END_QRET_HI PH_QRET VCM 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XMQRET_0  PLATE_QRET_0 PH_QRET VCM 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
@@ -177,6 +169,7 @@ IQRET     0 PLATE_QRET_0 pwl(0 0 {ton2} 0 {ton2 + 50p} {wtest} {toff2} {wtest} {
 .csparam ton2   = {ton2}
 .csparam toff2  = {toff2}
 .csparam wtest  = {wtest}
+* A step limit of 7 ps keeps the ss runs from stalling on a clock edge.
 .tran 10p {delay + 3*period - 1n} 0 7p
 
 .control
@@ -204,7 +197,6 @@ let p2db    = v(p2db)
 let tgate1  = toff1 - 0.5n
 let tgate2  = toff2 - 0.5n
 let stress  = 0
-let stress_main = 0
 
 define emax(u1, u2) (u1 + u2 + abs(u1 - u2))/2
 define emin(u1, u2) (u1 + u2 - abs(u1 - u2))/2
