@@ -4,9 +4,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/osaquad.toml
+CROSSED := benches/crossed.toml
+XCORNER := ss_cold_high,ff_hot_low,sf_low,fs_low,ss_bcs,ff_wcs
+JOBS    ?= 8
 DEMO    := build/signoff/osaquad.sim.mod/spec/mod/tt
 
-.PHONY: setup demo test meas signoff pending lock clean
+.PHONY: setup demo test meas signoff pending crossed lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
@@ -29,6 +32,13 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+
+# Crossed corners, a design run outside CI; the clock generator and the comparator
+# have no row there, so their figures are printed only
+crossed: setup
+	$(SIGNOFF) run $(CROSSED) -j $(JOBS); status=$$?; \
+	$(SIGNOFF) sim $(CROSSED) clkgen comparator --corner $(XCORNER) -j $(JOBS) || status=1; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
