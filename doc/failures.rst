@@ -351,3 +351,64 @@ trtol 20 ran through at the same CPU time (43 s), but the next CI sign-off run (
 reltol 2e-3 with trtol 10, so the bench now keeps the whole-modulator tolerances, reltol
 1e-3 and trtol 20, at about 60 s a run. The design runs of the ratio bench before the OTA
 change had not shown it.
+
+18 The bootstrap's bottom plate fell below ground on every rising edge
+======================================================================
+
+With the phases from the clock generator, the switch bench at ff, 85 C showed the boost
+capacitor's bottom plate BOT, which is also the isolated well, at -0.16 V when CK rose.
+Nothing held BOT while XMPT dumped the top plate onto the gate, so BOT followed the charge
+shared with the gate load until XMNI conducted. XMNK and XMPU then saw 1.46 V. bootsw now
+has XMNS, as bootvcm already had, which feeds BOT from the input as soon as CK rises, and
+BOT's dip is 30 mV (switch bench at ff, 85 C, commit c75134f). XMNS is 0.5 um wide. At
+1 um the sampled W2Q error at ss, -20 C rose from 0.095 to 0.100% (settle bench, design
+run), and at 0.5 um it reads 0.098%.
+
+19 The edges at ff still exceed 1.32 V
+======================================
+
+After the repair of failure 18 the switch bench reads 1.366 V at ff, -20 C and 1.364 V at
+ff, 85 C against the 1.32 V row, and 1.21 to 1.31 V at tt and ss (design runs on commit
+c75134f). Four mechanisms remain at ff, each for a few tens of picoseconds. XMNS lifts
+BOT before XMPT conducts, so the top plate leads the gate by up to 45 mV (XMPT and XMPC,
+1.366 V in bootvcm's plate-return phase). The rising CK kicks HOLD 25 mV above VDDA before
+XMNK conducts (XMNK, XMNH and XMND, 1.354 V). When CK falls, XMNB pulls BOT down ahead of
+the gate (XMNI, 1.343 V). The clock generator's phases pass a rail by 7 mV (XMNB and XMPU,
+1.327 V), which no bootstrap change removes. Three attempts at ff, 85 C are recorded:
+XMNS at 1 um (1.364 V), XMNK at 2 um with XMNS at 0.5 um (1.363 V), and XMPU at 0.5 um with
+XMNK at 2 um and XMNS at 1 um (1.367 V). The row stays on the open-item list with its
+best figure. The bench counts a main switch's channel as formed once its gate is 0.3 V
+above the lower channel terminal, and excepts gate to bulk from then on.
+
+20 The switch bench stalled at ss
+=================================
+
+The first switch bench with the clock generator stopped at ss with "timestep too small",
+once at a clock edge (80.1 ns) and once at the stop time. The bootstraps' edges carry
+steps of a few picoseconds, and the bench now limits the time step to 7 ps, which took it
+through at every corner and temperature of the row at 70 to 84 CPU-seconds a run.
+
+21 The references powered the digital supply
+============================================
+
+An operating point of the clock generator, the DAC and both quantizers with VDDD at 0 V
+and the references and VCM up through their 10 Ohm (supply bench) drew 1737 uA into VDDD
+at tt, 404 uA at ss and 5873 uA at ff. PMOS devices whose source is VREFP, the lowered
+rail or a rail switched from them sat in n-wells on VDDD, so their source-to-well
+junctions were forward biased: 24 devices of the DAC (the rail and injection switches, the
+reference inverters and the pass gates) and the threshold switch XMTH of the quantizer.
+Their wells are now on VREFP, and the bench reads 0.0006, 0.00004 and 0.0065 uA (supply
+bench at tt, ss and ff, commit b710ba7). Their gates still swing to VDDD, at least 0.18 V
+above the well, so they turn off. A plate kicks 0.27 V above VREFP for under a nanosecond
+at the P2-to-P1 edge, well short of junction conduction. The DAC and injection gains moved
+by less than 2e-5 at tt (ratio bench, design runs).
+
+22 The settle bench drove the DAC through ideal sources
+=======================================================
+
+The settle bench copied each comparator's output to the DAC's bit inputs through a
+behavioural source and 100 Ohm, so the comparators drove 30 fF instead of the DAC's
+reference inverters. The three comparators now drive the DAC directly, with 20 fF of
+wiring on each output, and the bench's fixed bits come from a small subcircuit of its own.
+Settling moved by at most 0.07 ns and the sampled error by 0.0005 points (settle bench at
+tt and ss, -20 C, commit bf9466d).
