@@ -7,7 +7,7 @@
 * Main path
 * ---------------------------------------------------------------------------
 * tail and input pair
-XMTAIL  TAIL   VBP    VDDA   VDDA  sg13_lv_pmos w=280u l=0.5u ng=28   ad=53.2p as=56.2p pd=290.6u ps=311.2u   $ 280 uA, for recovery from the sampling load in P1
+XMTAIL  TAIL   VBP    VDDA   VDDA  sg13_lv_pmos w=560u l=0.5u ng=56   ad=106.4p as=109.4p pd=581.28u ps=601.88u   $ 280 uA, for recovery from the sampling load in P1
 XMINP   FOLDN  INP    TAIL   TAIL  sg13_lv_pmos w=64u l=0.2u ng=8     ad=12.16p as=14.56p pd=67.04u ps=83.64u   $ gm/Id near 14
 XMINN   FOLDP  INN    TAIL   TAIL  sg13_lv_pmos w=64u l=0.2u ng=8     ad=12.16p as=14.56p pd=67.04u ps=83.64u
 
@@ -19,12 +19,12 @@ XMSCP   FOLDP  CMFB   VSS    VSS   sg13_lv_nmos w=20u l=0.5u ng=8     ad=3.8p as
 XMSCN   FOLDN  CMFB   VSS    VSS   sg13_lv_nmos w=20u l=0.5u ng=8     ad=3.8p as=4.55p pd=23.04u ps=28.64u
 
 * cascodes and top sources
-XMNCP   OUTP   GNP    FOLDP  VSS   sg13_lv_nmos w=32u l=0.3u ng=16    ad=6.08p as=6.68p pd=38.08u ps=42.68u
-XMNCN   OUTN   GNN    FOLDN  VSS   sg13_lv_nmos w=32u l=0.3u ng=16    ad=6.08p as=6.68p pd=38.08u ps=42.68u
-XMPCP   OUTP   GPP    TOPP   VDDA  sg13_lv_pmos w=96u l=0.2u ng=16    ad=18.24p as=20.04p pd=102.1u ps=114.7u
-XMPCN   OUTN   GPN    TOPN   VDDA  sg13_lv_pmos w=96u l=0.2u ng=16    ad=18.24p as=20.04p pd=102.1u ps=114.7u
-XMPSP   TOPP   VBP    VDDA   VDDA  sg13_lv_pmos w=160u l=0.5u ng=16   ad=30.4p as=33.4p pd=166.1u ps=186.7u
-XMPSN   TOPN   VBP    VDDA   VDDA  sg13_lv_pmos w=160u l=0.5u ng=16   ad=30.4p as=33.4p pd=166.1u ps=186.7u
+XMNCP   OUTP   GNP    FOLDP  VSS   sg13_lv_nmos w=48u l=0.5u ng=12    ad=9.12p as=10.32p pd=52.56u ps=61.16u
+XMNCN   OUTN   GNN    FOLDN  VSS   sg13_lv_nmos w=48u l=0.5u ng=12    ad=9.12p as=10.32p pd=52.56u ps=61.16u
+XMPCP   OUTP   GPP    TOPP   VDDA  sg13_lv_pmos w=192u l=0.2u ng=32   ad=36.48p as=38.28p pd=204.16u ps=216.76u
+XMPCN   OUTN   GPN    TOPN   VDDA  sg13_lv_pmos w=192u l=0.2u ng=32   ad=36.48p as=38.28p pd=204.16u ps=216.76u
+XMPSP   TOPP   VBP    VDDA   VDDA  sg13_lv_pmos w=320u l=0.5u ng=32   ad=60.8p as=63.8p pd=332.16u ps=352.76u
+XMPSN   TOPN   VBP    VDDA   VDDA  sg13_lv_pmos w=320u l=0.5u ng=32   ad=60.8p as=63.8p pd=332.16u ps=352.76u
 
 * ---------------------------------------------------------------------------
 * Cascode boosters
@@ -34,36 +34,36 @@ XMPSN   TOPN   VBP    VDDA   VDDA  sg13_lv_pmos w=160u l=0.5u ng=16   ad=30.4p a
 * saturation at 1.08 V and the large gate stays off the booster's output.
 
 * NMOS cascodes: FOLD held at VBNC
-XMNBTP  NBSP   VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u   $ 20 uA, so the booster outruns the main loop
+XMNBTP  NBSP   VBP    VDDA   VDDA  sg13_lv_pmos w=40u l=0.5u ng=4     ad=7.6p as=10.6p pd=41.52u ps=62.12u   $ 20 uA, so the booster outruns the main loop
 XMNBRP  NBDP   VBNC   NBSP   NBSP  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XMNBSP  NBYP   FOLDP  NBSP   NBSP  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMNBDP  NBDP   NBDP   VSS    VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMNBMP  NBYP   NBDP   VSS    VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMNBDP  NBDP   NBDP   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=1       ad=3.6p as=3.6p pd=24.6u ps=24.6u
+XMNBMP  NBYP   NBDP   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=1       ad=3.6p as=3.6p pd=24.6u ps=24.6u
 XMNBFP  VSS    NBYP   GNP    GNP   sg13_lv_pmos w=30u l=0.5u ng=3     ad=7.2p as=7.2p pd=41.44u ps=41.44u      $ weak inversion, low Vsg
-XMNBIP  GNP    VBP    VDDA   VDDA  sg13_lv_pmos w=10u l=0.5u ng=1     ad=3p as=3p pd=20.6u ps=20.6u
+XMNBIP  GNP    VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-XMNBTN  NBSN   VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNBTN  NBSN   VBP    VDDA   VDDA  sg13_lv_pmos w=40u l=0.5u ng=4     ad=7.6p as=10.6p pd=41.52u ps=62.12u
 XMNBRN  NBDN   VBNC   NBSN   NBSN  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XMNBSN  NBYN   FOLDN  NBSN   NBSN  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMNBDN  NBDN   NBDN   VSS    VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMNBMN  NBYN   NBDN   VSS    VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMNBDN  NBDN   NBDN   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=1       ad=3.6p as=3.6p pd=24.6u ps=24.6u
+XMNBMN  NBYN   NBDN   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=1       ad=3.6p as=3.6p pd=24.6u ps=24.6u
 XMNBFN  VSS    NBYN   GNN    GNN   sg13_lv_pmos w=30u l=0.5u ng=3     ad=7.2p as=7.2p pd=41.44u ps=41.44u
-XMNBIN  GNN    VBP    VDDA   VDDA  sg13_lv_pmos w=10u l=0.5u ng=1     ad=3p as=3p pd=20.6u ps=20.6u
+XMNBIN  GNN    VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
 * PMOS cascodes: TOP held at VBPC
 XMPBTP  PBSP   VBN    VSS    VSS   sg13_lv_nmos w=2.5u l=0.5u ng=1    ad=0.75p as=0.75p pd=5.6u ps=5.6u
-XMPBRP  PBDP   VBPC   PBSP   VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBSP  PBYP   TOPP   PBSP   VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBDP  PBDP   PBDP   VDDA   VDDA  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBMP  PBYP   PBDP   VDDA   VDDA  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMPBRP  PBDP   VBPC   PBSP   VSS   sg13_lv_nmos w=2u l=1u ng=1        ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMPBSP  PBYP   TOPP   PBSP   VSS   sg13_lv_nmos w=2u l=1u ng=1        ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMPBDP  PBDP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.8u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
+XMPBMP  PBYP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.8u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
 XMPBFP  VDDA   PBYP   GPP    VSS   sg13_lv_nmos w=12u l=1u ng=3       ad=2.88p as=2.88p pd=17.44u ps=17.44u
 XMPBIP  GPP    VBN    VSS    VSS   sg13_lv_nmos w=7.5u l=0.5u ng=3    ad=1.8p as=1.8p pd=11.44u ps=11.44u   $ 35 uA, so the booster loop does not ring
 
 XMPBTN  PBSN   VBN    VSS    VSS   sg13_lv_nmos w=2.5u l=0.5u ng=1    ad=0.75p as=0.75p pd=5.6u ps=5.6u
-XMPBRN  PBDN   VBPC   PBSN   VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBSN  PBYN   TOPN   PBSN   VSS   sg13_lv_nmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBDN  PBDN   PBDN   VDDA   VDDA  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBMN  PBYN   PBDN   VDDA   VDDA  sg13_lv_pmos w=2u l=0.5u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMPBRN  PBDN   VBPC   PBSN   VSS   sg13_lv_nmos w=2u l=1u ng=1        ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMPBSN  PBYN   TOPN   PBSN   VSS   sg13_lv_nmos w=2u l=1u ng=1        ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMPBDN  PBDN   PBDN   VDDA   VDDA  sg13_lv_pmos w=24u l=0.8u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
+XMPBMN  PBYN   PBDN   VDDA   VDDA  sg13_lv_pmos w=24u l=0.8u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
 XMPBFN  VDDA   PBYN   GPN    VSS   sg13_lv_nmos w=12u l=1u ng=3       ad=2.88p as=2.88p pd=17.44u ps=17.44u
 XMPBIN  GPN    VBN    VSS    VSS   sg13_lv_nmos w=7.5u l=0.5u ng=3    ad=1.8p as=1.8p pd=11.44u ps=11.44u
 
