@@ -8,8 +8,8 @@
 * ---------------------------------------------------------------------------
 * tail and input pair
 XMTAIL  TAIL   VBP    VDDA   VDDA  sg13_lv_pmos w=560u l=0.5u ng=56   ad=106.4p as=109.4p pd=581.28u ps=601.88u   $ 280 uA, for recovery from the sampling load in P1
-XMINP   FOLDN  INP    TAIL   TAIL  sg13_lv_pmos w=64u l=0.2u ng=8     ad=12.16p as=14.56p pd=67.04u ps=83.64u   $ gm/Id near 14
-XMINN   FOLDP  INN    TAIL   TAIL  sg13_lv_pmos w=64u l=0.2u ng=8     ad=12.16p as=14.56p pd=67.04u ps=83.64u
+XMINP   FOLDN  INP    TAIL   TAIL  sg13_lv_pmos w=128u l=0.2u ng=16   ad=24.32p as=26.72p pd=134.08u ps=150.68u   $ gm/Id near 14
+XMINN   FOLDP  INN    TAIL   TAIL  sg13_lv_pmos w=128u l=0.2u ng=16   ad=24.32p as=26.72p pd=134.08u ps=150.68u
 
 * folding sinks; the CMFB pair stays small to keep the CMFB node light, so the
 * switched-capacitor level converges within about ten cycles
@@ -19,10 +19,10 @@ XMSCP   FOLDP  CMFB   VSS    VSS   sg13_lv_nmos w=20u l=0.5u ng=8     ad=3.8p as
 XMSCN   FOLDN  CMFB   VSS    VSS   sg13_lv_nmos w=20u l=0.5u ng=8     ad=3.8p as=4.55p pd=23.04u ps=28.64u
 
 * cascodes and top sources
-XMNCP   OUTP   GNP    FOLDP  VSS   sg13_lv_nmos w=48u l=0.5u ng=12    ad=9.12p as=10.32p pd=52.56u ps=61.16u
-XMNCN   OUTN   GNN    FOLDN  VSS   sg13_lv_nmos w=48u l=0.5u ng=12    ad=9.12p as=10.32p pd=52.56u ps=61.16u
-XMPCP   OUTP   GPP    TOPP   VDDA  sg13_lv_pmos w=192u l=0.2u ng=32   ad=36.48p as=38.28p pd=204.16u ps=216.76u
-XMPCN   OUTN   GPN    TOPN   VDDA  sg13_lv_pmos w=192u l=0.2u ng=32   ad=36.48p as=38.28p pd=204.16u ps=216.76u
+XMNCP   OUTP   GNP    FOLDP  VSS   sg13_lv_nmos w=32u l=0.3u ng=16    ad=6.08p as=6.68p pd=38.08u ps=42.68u
+XMNCN   OUTN   GNN    FOLDN  VSS   sg13_lv_nmos w=32u l=0.3u ng=16    ad=6.08p as=6.68p pd=38.08u ps=42.68u
+XMPCP   OUTP   GPP    TOPP   VDDA  sg13_lv_pmos w=96u l=0.2u ng=16    ad=18.24p as=20.04p pd=102.08u ps=114.68u
+XMPCN   OUTN   GPN    TOPN   VDDA  sg13_lv_pmos w=96u l=0.2u ng=16    ad=18.24p as=20.04p pd=102.08u ps=114.68u
 XMPSP   TOPP   VBP    VDDA   VDDA  sg13_lv_pmos w=320u l=0.5u ng=32   ad=60.8p as=63.8p pd=332.16u ps=352.76u
 XMPSN   TOPN   VBP    VDDA   VDDA  sg13_lv_pmos w=320u l=0.5u ng=32   ad=60.8p as=63.8p pd=332.16u ps=352.76u
 
@@ -34,38 +34,38 @@ XMPSN   TOPN   VBP    VDDA   VDDA  sg13_lv_pmos w=320u l=0.5u ng=32   ad=60.8p a
 * saturation at 1.08 V and the large gate stays off the booster's output.
 
 * NMOS cascodes: FOLD held at VBNC
-XMNBTP  NBSP   VBP    VDDA   VDDA  sg13_lv_pmos w=40u l=0.5u ng=4     ad=7.6p as=10.6p pd=41.52u ps=62.12u   $ 20 uA, so the booster outruns the main loop
-XMNBRP  NBDP   VBNC   NBSP   NBSP  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMNBSP  NBYP   FOLDP  NBSP   NBSP  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMNBDP  NBDP   NBDP   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=1       ad=3.6p as=3.6p pd=24.6u ps=24.6u
-XMNBMP  NBYP   NBDP   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=1       ad=3.6p as=3.6p pd=24.6u ps=24.6u
-XMNBFP  VSS    NBYP   GNP    GNP   sg13_lv_pmos w=30u l=0.5u ng=3     ad=7.2p as=7.2p pd=41.44u ps=41.44u      $ weak inversion, low Vsg
-XMNBIP  GNP    VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNBTP  NBSP   VBP    VDDA   VDDA  sg13_lv_pmos w=80u l=0.5u ng=8     ad=15.2p as=18.2p pd=83.04u ps=103.64u   $ 20 uA, so the booster outruns the main loop
+XMNBRP  NBDP   VBNC   NBSP   NBSP  sg13_lv_pmos w=8u l=0.5u ng=2      ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMNBSP  NBYP   FOLDP  NBSP   NBSP  sg13_lv_pmos w=8u l=0.5u ng=2      ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMNBDP  NBDP   NBDP   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMNBMP  NBYP   NBDP   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMNBFP  VSS    NBYP   GNP    GNP   sg13_lv_pmos w=60u l=0.5u ng=6     ad=11.4p as=14.4p pd=62.28u ps=82.88u   $ weak inversion, low Vsg
+XMNBIP  GNP    VBP    VDDA   VDDA  sg13_lv_pmos w=40u l=0.5u ng=4     ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
-XMNBTN  NBSN   VBP    VDDA   VDDA  sg13_lv_pmos w=40u l=0.5u ng=4     ad=7.6p as=10.6p pd=41.52u ps=62.12u
-XMNBRN  NBDN   VBNC   NBSN   NBSN  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMNBSN  NBYN   FOLDN  NBSN   NBSN  sg13_lv_pmos w=4u l=0.5u ng=1      ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMNBDN  NBDN   NBDN   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=1       ad=3.6p as=3.6p pd=24.6u ps=24.6u
-XMNBMN  NBYN   NBDN   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=1       ad=3.6p as=3.6p pd=24.6u ps=24.6u
-XMNBFN  VSS    NBYN   GNN    GNN   sg13_lv_pmos w=30u l=0.5u ng=3     ad=7.2p as=7.2p pd=41.44u ps=41.44u
-XMNBIN  GNN    VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNBTN  NBSN   VBP    VDDA   VDDA  sg13_lv_pmos w=80u l=0.5u ng=8     ad=15.2p as=18.2p pd=83.04u ps=103.64u
+XMNBRN  NBDN   VBNC   NBSN   NBSN  sg13_lv_pmos w=8u l=0.5u ng=2      ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMNBSN  NBYN   FOLDN  NBSN   NBSN  sg13_lv_pmos w=8u l=0.5u ng=2      ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMNBDN  NBDN   NBDN   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMNBMN  NBYN   NBDN   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMNBFN  VSS    NBYN   GNN    GNN   sg13_lv_pmos w=60u l=0.5u ng=6     ad=11.4p as=14.4p pd=62.28u ps=82.88u
+XMNBIN  GNN    VBP    VDDA   VDDA  sg13_lv_pmos w=40u l=0.5u ng=4     ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
 * PMOS cascodes: TOP held at VBPC
-XMPBTP  PBSP   VBN    VSS    VSS   sg13_lv_nmos w=2.5u l=0.5u ng=1    ad=0.75p as=0.75p pd=5.6u ps=5.6u
-XMPBRP  PBDP   VBPC   PBSP   VSS   sg13_lv_nmos w=2u l=1u ng=1        ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBSP  PBYP   TOPP   PBSP   VSS   sg13_lv_nmos w=2u l=1u ng=1        ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBDP  PBDP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.8u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
-XMPBMP  PBYP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.8u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
-XMPBFP  VDDA   PBYP   GPP    VSS   sg13_lv_nmos w=12u l=1u ng=3       ad=2.88p as=2.88p pd=17.44u ps=17.44u
-XMPBIP  GPP    VBN    VSS    VSS   sg13_lv_nmos w=7.5u l=0.5u ng=3    ad=1.8p as=1.8p pd=11.44u ps=11.44u   $ 35 uA, so the booster loop does not ring
+XMPBTP  PBSP   VBN    VSS    VSS   sg13_lv_nmos w=5u l=0.5u ng=2      ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XMPBRP  PBDP   VBPC   PBSP   VSS   sg13_lv_nmos w=4u l=1u ng=1        ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMPBSP  PBYP   TOPP   PBSP   VSS   sg13_lv_nmos w=4u l=1u ng=1        ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMPBDP  PBDP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
+XMPBMP  PBYP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
+XMPBFP  VDDA   PBYP   GPP    VSS   sg13_lv_nmos w=24u l=1u ng=6       ad=4.56p as=5.76p pd=26.28u ps=34.88u
+XMPBIP  GPP    VBN    VSS    VSS   sg13_lv_nmos w=15u l=0.5u ng=6     ad=2.85p as=3.6p pd=17.28u ps=22.88u   $ 35 uA, so the booster loop does not ring
 
-XMPBTN  PBSN   VBN    VSS    VSS   sg13_lv_nmos w=2.5u l=0.5u ng=1    ad=0.75p as=0.75p pd=5.6u ps=5.6u
-XMPBRN  PBDN   VBPC   PBSN   VSS   sg13_lv_nmos w=2u l=1u ng=1        ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBSN  PBYN   TOPN   PBSN   VSS   sg13_lv_nmos w=2u l=1u ng=1        ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMPBDN  PBDN   PBDN   VDDA   VDDA  sg13_lv_pmos w=24u l=0.8u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
-XMPBMN  PBYN   PBDN   VDDA   VDDA  sg13_lv_pmos w=24u l=0.8u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
-XMPBFN  VDDA   PBYN   GPN    VSS   sg13_lv_nmos w=12u l=1u ng=3       ad=2.88p as=2.88p pd=17.44u ps=17.44u
-XMPBIN  GPN    VBN    VSS    VSS   sg13_lv_nmos w=7.5u l=0.5u ng=3    ad=1.8p as=1.8p pd=11.44u ps=11.44u
+XMPBTN  PBSN   VBN    VSS    VSS   sg13_lv_nmos w=5u l=0.5u ng=2      ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XMPBRN  PBDN   VBPC   PBSN   VSS   sg13_lv_nmos w=4u l=1u ng=1        ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMPBSN  PBYN   TOPN   PBSN   VSS   sg13_lv_nmos w=4u l=1u ng=1        ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMPBDN  PBDN   PBDN   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
+XMPBMN  PBYN   PBDN   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
+XMPBFN  VDDA   PBYN   GPN    VSS   sg13_lv_nmos w=24u l=1u ng=6       ad=4.56p as=5.76p pd=26.28u ps=34.88u
+XMPBIN  GPN    VBN    VSS    VSS   sg13_lv_nmos w=15u l=0.5u ng=6     ad=2.85p as=3.6p pd=17.28u ps=22.88u
 
 * ---------------------------------------------------------------------------
 * Switched-capacitor CMFB
