@@ -8,8 +8,8 @@
 * ---------------------------------------------------------------------------
 * tail and input pair
 XMTAIL  TAIL   VBP    VDDA   VDDA  sg13_lv_pmos w=560u l=0.5u ng=56   ad=106.4p as=109.4p pd=581.28u ps=601.88u   $ 280 uA, for recovery from the sampling load in P1
-XMINP   FOLDN  INP    TAIL   TAIL  sg13_lv_pmos w=128u l=0.2u ng=16   ad=24.32p as=26.72p pd=134.08u ps=150.68u   $ gm/Id near 14
-XMINN   FOLDP  INN    TAIL   TAIL  sg13_lv_pmos w=128u l=0.2u ng=16   ad=24.32p as=26.72p pd=134.08u ps=150.68u
+XMINP   FOLDN  INP    TAIL   TAIL  sg13_lv_pmos w=96u l=0.2u ng=12    ad=18.24p as=20.64p pd=100.56u ps=117.16u   $ gm/Id near 14
+XMINN   FOLDP  INN    TAIL   TAIL  sg13_lv_pmos w=96u l=0.2u ng=12    ad=18.24p as=20.64p pd=100.56u ps=117.16u
 
 * folding sinks; the CMFB pair stays small to keep the CMFB node light, so the
 * switched-capacitor level converges within about ten cycles
@@ -35,33 +35,33 @@ XMPSN   TOPN   VBP    VDDA   VDDA  sg13_lv_pmos w=320u l=0.5u ng=32   ad=60.8p a
 
 * NMOS cascodes: FOLD held at VBNC
 XMNBTP  NBSP   VBP    VDDA   VDDA  sg13_lv_pmos w=80u l=0.5u ng=8     ad=15.2p as=18.2p pd=83.04u ps=103.64u   $ 20 uA, so the booster outruns the main loop
-XMNBRP  NBDP   VBNC   NBSP   NBSP  sg13_lv_pmos w=8u l=0.5u ng=2      ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMNBSP  NBYP   FOLDP  NBSP   NBSP  sg13_lv_pmos w=8u l=0.5u ng=2      ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMNBDP  NBDP   NBDP   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XMNBMP  NBYP   NBDP   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMNBRP  NBDP   VBNC   NBSP   NBSP  sg13_lv_pmos w=32u l=0.5u ng=4     ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XMNBSP  NBYP   FOLDP  NBSP   NBSP  sg13_lv_pmos w=32u l=0.5u ng=4     ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XMNBDP  NBDP   NBDP   VSS    VSS   sg13_lv_nmos w=12u l=0.5u ng=2     ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMNBMP  NBYP   NBDP   VSS    VSS   sg13_lv_nmos w=12u l=0.5u ng=2     ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XMNBFP  VSS    NBYP   GNP    GNP   sg13_lv_pmos w=60u l=0.5u ng=6     ad=11.4p as=14.4p pd=62.28u ps=82.88u   $ weak inversion, low Vsg
 XMNBIP  GNP    VBP    VDDA   VDDA  sg13_lv_pmos w=40u l=0.5u ng=4     ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
 XMNBTN  NBSN   VBP    VDDA   VDDA  sg13_lv_pmos w=80u l=0.5u ng=8     ad=15.2p as=18.2p pd=83.04u ps=103.64u
-XMNBRN  NBDN   VBNC   NBSN   NBSN  sg13_lv_pmos w=8u l=0.5u ng=2      ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMNBSN  NBYN   FOLDN  NBSN   NBSN  sg13_lv_pmos w=8u l=0.5u ng=2      ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMNBDN  NBDN   NBDN   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XMNBMN  NBYN   NBDN   VSS    VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMNBRN  NBDN   VBNC   NBSN   NBSN  sg13_lv_pmos w=32u l=0.5u ng=4     ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XMNBSN  NBYN   FOLDN  NBSN   NBSN  sg13_lv_pmos w=32u l=0.5u ng=4     ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XMNBDN  NBDN   NBDN   VSS    VSS   sg13_lv_nmos w=12u l=0.5u ng=2     ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMNBMN  NBYN   NBDN   VSS    VSS   sg13_lv_nmos w=12u l=0.5u ng=2     ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XMNBFN  VSS    NBYN   GNN    GNN   sg13_lv_pmos w=60u l=0.5u ng=6     ad=11.4p as=14.4p pd=62.28u ps=82.88u
 XMNBIN  GNN    VBP    VDDA   VDDA  sg13_lv_pmos w=40u l=0.5u ng=4     ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
 * PMOS cascodes: TOP held at VBPC
 XMPBTP  PBSP   VBN    VSS    VSS   sg13_lv_nmos w=5u l=0.5u ng=2      ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMPBRP  PBDP   VBPC   PBSP   VSS   sg13_lv_nmos w=4u l=1u ng=1        ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMPBSP  PBYP   TOPP   PBSP   VSS   sg13_lv_nmos w=4u l=1u ng=1        ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMPBRP  PBDP   VBPC   PBSP   VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMPBSP  PBYP   TOPP   PBSP   VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XMPBDP  PBDP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
 XMPBMP  PBYP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
 XMPBFP  VDDA   PBYP   GPP    VSS   sg13_lv_nmos w=24u l=1u ng=6       ad=4.56p as=5.76p pd=26.28u ps=34.88u
 XMPBIP  GPP    VBN    VSS    VSS   sg13_lv_nmos w=15u l=0.5u ng=6     ad=2.85p as=3.6p pd=17.28u ps=22.88u   $ 35 uA, so the booster loop does not ring
 
 XMPBTN  PBSN   VBN    VSS    VSS   sg13_lv_nmos w=5u l=0.5u ng=2      ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMPBRN  PBDN   VBPC   PBSN   VSS   sg13_lv_nmos w=4u l=1u ng=1        ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMPBSN  PBYN   TOPN   PBSN   VSS   sg13_lv_nmos w=4u l=1u ng=1        ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMPBRN  PBDN   VBPC   PBSN   VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMPBSN  PBYN   TOPN   PBSN   VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XMPBDN  PBDN   PBDN   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
 XMPBMN  PBYN   PBDN   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
 XMPBFN  VDDA   PBYN   GPN    VSS   sg13_lv_nmos w=24u l=1u ng=6       ad=4.56p as=5.76p pd=26.28u ps=34.88u
