@@ -77,6 +77,15 @@ XC4     a      b      units8
 .ends units32
 
 * ---------------------------------------------------------------------------
+* Input offset for the DC sweep
+* ---------------------------------------------------------------------------
+* The I and Q summing nodes are held at VCMI through these, with vdif split
+* between the two sides. vdif is zero except in the gain sweep.
+VDIF    vdif   0      dc 0
+EDCP    dcp    vcmi   vdif   0    0.5
+EDCN    dcn    vcmi   vdif   0    -0.5
+
+* ---------------------------------------------------------------------------
 * I loop
 * ---------------------------------------------------------------------------
 XOTAI   vddi 0 sinp_i sinn_i xp_i xn_i vcm vbp vbpc vbnc vbn p1 p1b p2 p2b ota
@@ -102,8 +111,8 @@ XWON    yn_i   0      cparasitic c=20f
 * through 100 GOhm by volts and .op then fails, so 100 MOhm is used. The
 * corners it makes lie four to five decades below the loops' unity-gain
 * frequencies.
-RSPI    sinp_i vcmi   100meg
-RSNI    sinn_i vcmi   100meg
+RSPI    sinp_i dcp    100meg
+RSNI    sinn_i dcn    100meg
 BLCI    lc_i   0      v = (v(xp_i) + v(xn_i))/2 - levi
 RLCI    lc_i   xotai.cmfb 100meg
 
@@ -126,8 +135,8 @@ XCBNQ   bn_q   vcm    units21
 XWOPQ   yp_q   0      cparasitic c=20f
 XWONQ   yn_q   0      cparasitic c=20f
 
-RSPQ    sinp_q vcmi   100meg
-RSNQ    sinn_q vcmi   100meg
+RSPQ    sinp_q dcp    100meg
+RSNQ    sinn_q dcn    100meg
 BLCQ    lc_q   0      v = (v(xp_q) + v(xn_q))/2 - levq
 RLCQ    lc_q   xotaq.cmfb 100meg
 
@@ -235,20 +244,20 @@ option reltol=1e-3
 op
 let out_cm = (v(xp_i) + v(xn_i))/2
 let headroom = 1000*(v(vddi) - v(xotai.tail) - @n.xrept.nsg13_lv_pmos[vdss])
-let ota_power = -1e6*i(vddi)*v(vddi)
+let ota_current = -1e6*i(vddi)
+let ota_power = ota_current*v(vddi)
 let bias_power = -1e6*i(vddb)*v(vddb)
 echo "tail_headroom_mv = $&headroom"
 echo "out_cm_v = $&out_cm"
 echo "vcmi_v = $&v(vcmi)"
 echo "cmfb_level_v = $level"
+echo "ota_current_ua = $&ota_current"
 echo "ota_power_uw = $&ota_power"
 echo "bias_power_uw = $&bias_power"
 
 * ---------------------------------------------------------------------------
 * Differential loop gain by double injection at the outputs
 * ---------------------------------------------------------------------------
-* gain_db is the OTA's own differential gain read in place, output over input
-* at its pins at 100 Hz, from the voltage-injection run.
 foreach loop i q s
   alter @vtp{$loop}[acmag] = 0.5
   alter @vtn{$loop}[acmag] = 0.5
@@ -271,10 +280,7 @@ foreach loop i q s
   let tph = tph - 360*(tph gt 0)
   meas ac ugf_dm_{$loop} when tmag=1 fall=1
   meas ac ph_dm_{$loop} find tph when tmag=1 fall=1
-  let amp = ({$vplot}.v(xp_$loop) - {$vplot}.v(xn_$loop))/({$vplot}.v(sinp_$loop) - {$vplot}.v(sinn_$loop))
-  let gain = db(amp)[0]
   let pm = 180 + ph_dm_{$loop}
-  set gain_$loop = $&gain
   set pm_$loop = $&pm
 end
 
@@ -317,11 +323,67 @@ foreach loop i q s
 end
 
 * ---------------------------------------------------------------------------
+* Incremental DC gain over the output swing
+* ---------------------------------------------------------------------------
+* A coarse sweep of vdif finds where each differential output crosses +-0.36 V,
+* and a fine sweep of 300 steps across that span gives the gain between
+* neighbouring points, output step over the step at the input pins. Every step
+* that reaches into +-0.3 V counts.
+dc vdif -4m 4m 10u
+let vod_i = v(xp_i) - v(xn_i)
+let vod_q = v(xp_q) - v(xn_q)
+meas dc low_i find vdif when vod_i=-0.36 cross=1
+meas dc low_q find vdif when vod_q=-0.36 cross=1
+meas dc high_i find vdif when vod_i=0.36 cross=1
+meas dc high_q find vdif when vod_q=0.36 cross=1
+let start = (low_i + low_q - abs(low_i - low_q))/2
+let stop = (high_i + high_q + abs(high_i - high_q))/2
+let step = (stop - start)/300
+dc vdif $&start $&stop $&step
+
+foreach loop i q
+  let vo = v(xp_$loop) - v(xn_$loop)
+  let vi = v(sinp_$loop) - v(sinn_$loop)
+  let last = length(vo) - 1
+  let prior = last - 1
+  let lower = vo[0,$&prior]
+  let upper = vo[1,$&last]
+  let rise = upper - lower
+  let incr = abs(rise/(vi[1,$&last] - vi[0,$&prior]))
+  let bottom = (lower + upper - abs(upper - lower))/2
+  let top = (lower + upper + abs(upper - lower))/2
+  let inside = (top ge -0.3) & (bottom le 0.3)
+  let across = (top ge 0) & (bottom le 0)
+  let least = db(vecmin(incr*inside + 1e9*(1 - inside)))
+  let zero = db(mean(incr*across)/mean(across))
+  let reach_low = vecmin(bottom*inside + 9*(1 - inside))
+  let reach_high = vecmax(top*inside - 9*(1 - inside))
+  let widest = vecmax(abs(rise)*inside)
+  set least_$loop = $&least
+  set zero_$loop = $&zero
+  set low_$loop = $&reach_low
+  set high_$loop = $&reach_high
+  set widest_$loop = $&widest
+end
+
+* ---------------------------------------------------------------------------
 * Figures: the lower of the two loops
 * ---------------------------------------------------------------------------
-let a = $gain_i
-let b = $gain_q
+let a = $least_i
+let b = $least_q
 let gain_db = (a + b - abs(a - b))/2
+let a = $zero_i
+let b = $zero_q
+let gain_zero_db = (a + b - abs(a - b))/2
+let a = $low_i
+let b = $low_q
+let swing_low_v = (a + b + abs(a - b))/2
+let a = $high_i
+let b = $high_q
+let swing_high_v = (a + b - abs(a - b))/2
+let a = $widest_i
+let b = $widest_q
+let swing_step_v = (a + b + abs(a - b))/2
 let a = $pm_i
 let b = $pm_q
 let pm_deg = (a + b - abs(a - b))/2
@@ -329,6 +391,10 @@ let a = $cmpm_i
 let b = $cmpm_q
 let cm_pm_deg = (a + b - abs(a - b))/2
 echo "gain_db = $&gain_db"
+echo "gain_zero_db = $&gain_zero_db"
+echo "swing_low_v = $&swing_low_v"
+echo "swing_high_v = $&swing_high_v"
+echo "swing_step_v = $&swing_step_v"
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "pm_sample_deg = $pm_s"
