@@ -14,9 +14,9 @@ XMI2    PC     IBIAS  VSS    VSS   sg13_lv_nmos w=4u l=2u ng=1        ad=1.2p as
 * ---------------------------------------------------------------------------
 * One unit of the OTA's PMOS sources and cascodes. Its source-drain node is VBPC,
 * the level the PMOS boosters hold their cascode sources at.
-XMPM    VBPC   VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMPM    VBPC   VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u    $ half the first density, for low Vdsat in the OTA sources
 XMPMC   VBP    PC     VBPC   VDDA  sg13_lv_pmos w=6u l=0.2u ng=1      ad=1.8p as=1.8p pd=12.6u ps=12.6u
-XMPD    PC     PC     VDDA   VDDA  sg13_lv_pmos w=1u l=0.3u ng=1      ad=0.3p as=0.3p pd=2.6u ps=2.6u        $ master Vds about 25 mV above Vdsat
+XMPD    PC     PC     VDDA   VDDA  sg13_lv_pmos w=1u l=0.3u ng=1      ad=0.3p as=0.3p pd=2.6u ps=2.6u        $ sets the OTA sources about 30 mV above Vdsat at ss, 85 C
 
 * PMOS slaves
 XMP1    PS1    VBP    VDDA   VDDA  sg13_lv_pmos w=20u l=0.5u ng=2     ad=3.8p as=6.8p pd=20.76u ps=41.36u
@@ -33,7 +33,7 @@ XMP3C   VG     PC     PS3    VDDA  sg13_lv_pmos w=6u l=0.2u ng=1      ad=1.8p as
 * level the NMOS boosters hold the folding nodes at.
 XMNM    VBNC   VBN    VSS    VSS   sg13_lv_nmos w=2.5u l=0.5u ng=1    ad=0.75p as=0.75p pd=5.6u ps=5.6u
 XMNMC   VBN    NC     VBNC   VSS   sg13_lv_nmos w=2u l=0.3u ng=1      ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMND    NC     NC     VSS    VSS   sg13_lv_nmos w=0.35u l=0.8u ng=1   ad=0.1p as=0.1p pd=1.3u ps=1.3u        $ master Vds 40 to 90 mV above Vdsat
+XMND    NC     NC     VSS    VSS   sg13_lv_nmos w=0.35u l=0.8u ng=1   ad=0.1p as=0.1p pd=1.3u ps=1.3u        $ master Vds 35 to 65 mV above Vdsat at 85 C, which leaves the cascodes their share
 
 * ---------------------------------------------------------------------------
 * Input common mode
