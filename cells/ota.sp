@@ -54,10 +54,10 @@ XMNBIN  GNN    VBP    VDDA   VDDA  sg13_lv_pmos w=40u l=0.5u ng=4     ad=7.6p as
 XMPBTP  PBSP   VBN    VSS    VSS   sg13_lv_nmos w=5u l=0.5u ng=2      ad=0.95p as=1.7p pd=5.76u ps=11.36u    $ 20 uA, twice the first current, for booster speed
 XMPBRP  PBDP   VBPC   PBSP   VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u   $ long, for booster gain
 XMPBSP  PBYP   TOPP   PBSP   VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XMPBDP  PBDP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u   $ wide, so PBD keeps XMPBR saturated at VBPC near 0.9 V
+XMPBDP  PBDP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u   $ wide for a low Vsg; XMPBR still runs about 40 mV into triode at ss, 85 C
 XMPBMP  PBYP   PBDP   VDDA   VDDA  sg13_lv_pmos w=24u l=0.5u ng=2     ad=4.56p as=8.16p pd=24.76u ps=49.36u
 XMPBFP  VDDA   PBYP   GPP    VSS   sg13_lv_nmos w=24u l=1u ng=6       ad=4.56p as=5.76p pd=26.28u ps=34.88u   $ wide, so PBY clears the load Vdsat at ff
-XMPBIP  GPP    VBN    VSS    VSS   sg13_lv_nmos w=15u l=0.5u ng=6     ad=2.85p as=3.6p pd=17.28u ps=22.88u   $ 60 uA, which keeps the sampled error below that at 30 uA
+XMPBIP  GPP    VBN    VSS    VSS   sg13_lv_nmos w=15u l=0.5u ng=6     ad=2.85p as=3.6p pd=17.28u ps=22.88u   $ 60 uA, for the follower speed
 
 XMPBTN  PBSN   VBN    VSS    VSS   sg13_lv_nmos w=5u l=0.5u ng=2      ad=0.95p as=1.7p pd=5.76u ps=11.36u
 XMPBRN  PBDN   VBPC   PBSN   VSS   sg13_lv_nmos w=12u l=1u ng=2       ad=2.28p as=4.08p pd=12.76u ps=25.36u
