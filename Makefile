@@ -33,11 +33,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
 
-# Crossed corners, a design run outside CI; the clock generator and the comparator
-# have no row there, so their figures are printed only
+# Crossed corners, a design run outside CI; the clock generator has no row there,
+# so its figures are printed only
 crossed: setup
 	$(SIGNOFF) run $(CROSSED) -j $(JOBS); status=$$?; \
-	$(SIGNOFF) sim $(CROSSED) clkgen comparator --corner $(XCORNER) -j $(JOBS) || status=1; \
+	$(SIGNOFF) sim $(CROSSED) clkgen --corner $(XCORNER) -j $(JOBS) || status=1; \
 	exit $$status
 
 lock:
