@@ -412,3 +412,33 @@ reference inverters. The three comparators now drive the DAC directly, with 20 f
 wiring on each output, and the bench's fixed bits come from a small subcircuit of its own.
 Settling moved by at most 0.07 ns and the sampled error by 0.0005 points (settle bench at
 tt and ss, -20 C, commit bf9466d).
+
+23 The OTA's gain fell below 60 dB over the loop's swing
+========================================================
+
+Read as the lowest incremental DC gain over +-0.3 V of differential output, the OTA of
+commit e98130a gave 57.05 dB at ss, 85 C (60.37 dB at zero output) and 61.47 dB at tt
+(ota bench, design runs). At +0.3 V the PMOS cascode XMPCP was 52 to 58 mV into triode,
+because the PMOS sources ran at a high current density and the bias master held them
+only 25 mV above Vdsat. The sources on VBP and their bias master now run at half that
+density (twice the width), XMPD sets VBPC near 0.91 V at ss, 85 C, XMND lowers VBNC by
+26 mV, the boosters run at higher current with shorter mirrors, and the input pair is
+96 um wide. The bench reads 60.70 dB at ss, 85 C and 61.79 to 65.29 dB elsewhere (ota
+bench, nine design runs on commit 6bcf260). XMPCP still runs 19 mV into triode at that
+corner with +0.15 V of single-ended swing, so the margin is 0.7 dB and the 66 dB design
+target is not reached. One OTA draws 954 uA at tt against 774 uA before.
+
+24 Long booster mirrors slowed settling
+=======================================
+
+The first sizing that met 60 dB over the swing (commit 8922d79, long booster mirrors and
+loads, larger cascode gates on 10 uA followers) read 60.08 dB at ss, 85 C but settled in
+18.5 ns with 0.54% sampled error there (settle bench, design run). The long devices form
+slow doublets in the booster loops. With the first cascodes and short, weak boosters the
+bench read 10.4 ns but 56.8 dB. A 1 um NMOS booster mirror with a 128 um input pair then
+gave 0.118% sampled error on W2Q at ss, -20 C (commit 88523c8), and 0.123 to 0.141% with
+wider booster inputs. The committed OTA has a 12u/0.5u mirror and a 96 um pair, and reads
+0.097% there with the first bootstrap, 0.099% with the repaired one (settle bench at ss,
+-20 C, design runs). Across these sizings the sampled error stayed near a fixed 70 to
+90 uV, so the W2Q figure, which is relative to a held value of 75 mV, keeps little
+margin.
