@@ -512,3 +512,272 @@ Every transistor bench now starts from its operating point with the latches held
 initial conditions (code 0 at every comparator's output latch, the test latches low), or,
 in the start-up bench, from every node at 0 V. A free operating point had left every SR
 latch at its metastable point.
+
+7 Repairs of the core before its layout
+=======================================
+
+A review of the repaired circuit ("Design review of the osaquad plan", section "Review of
+the repaired circuit") raised R4-1 to R4-6. The repairs below follow the plan as it now
+reads, so they needed no review of their own. "Design run" means a `signoff sim` run of the
+named bench, "CI run" the sign-off run recorded in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - label
+     - repair
+     - covered by
+   * - R4-1
+     - bootsw.sp has XMNS, which feeds the boost capacitor's bottom plate from the input
+       as soon as CK rises (design failure 18). The switch bench drives every bootstrap
+       from the clock generator with the phases' real gate loads and reads the largest
+       voltage across any two terminals of each bootstrap device and main switch over the
+       whole run, gate to bulk of a formed channel excepted. At ff the edges still reach
+       1.366 V after three recorded attempts (design failure 19).
+     - Row switch_stress at tt, ss and ff, -20 and 85 C, in the CI run: met at tt and ss,
+       missed at ff and on the open-item list with its best figure.
+   * - R4-2
+     - The ota bench's gain_db is the lowest incremental DC gain, CMFB closed, over
+       +-0.3 V of differential output, with the gain at zero output beside it. The OTA's
+       PMOS sources run at half their former current density, with new cascode bias levels
+       and faster boosters (design failures 23 and 24).
+     - Row ota_gain with the new figure, and every other OTA row, in the CI run. The
+       model's gain against swing comes with the model.
+   * - R4-3
+     - Every PMOS device whose source is VREFP, the lowered rail or a rail switched from
+       them sits in a well on VREFP (design failure 21). README states the order of
+       supplies that remains.
+     - Supply bench and row supply_order (at most 10 uA into an unpowered VDDD) at tt, ss
+       and ff in the CI run. A start-up run with VDDD ramped last is not built (open item
+       supply_ramp_order).
+   * - R4-4
+     - Not repaired here. The comparator's offset stays on the open-item list after three
+       recorded attempts, and the plan now gives its evaluation window.
+     - Row comparator_offset in the CI run (missed). The model's SNDR row, with each
+       corner's thresholds and offsets, comes with the model.
+   * - R4-5
+     - The plan's budget is now 60 minutes of wall time on 8 cores and under 230
+       CPU-minutes with everything built.
+     - Section 4 records this CI run's per-bench CPU time beside the budget. The drawn
+       first integrator, the model and the logic's flow will add theirs.
+   * - R4-6
+     - The settle bench's comparators drive the DAC's bit inputs directly (design
+       failure 22).
+     - Row settling in the CI run.
+
+8 Crossed corners
+=================
+
+Each block's shortest bench was run once, outside CI, at corners that cross the
+specification's ranges (`make crossed` on a clean clone of commit 6a29c06, the circuit of
+this CI run, 8 cores). The corners are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - corner
+     - devices
+     - supply
+     - temperature
+     - passives
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -20 C
+     - worst case
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - best case
+   * - sf_low
+     - sf
+     - 1.08 V
+     - 27 C
+     - typical
+   * - fs_low
+     - fs
+     - 1.08 V
+     - 27 C
+     - typical
+   * - ss_bcs
+     - ss
+     - 1.08 V
+     - -20 C
+     - best case
+   * - ff_wcs
+     - ff
+     - 1.32 V
+     - 85 C
+     - worst case
+
+The figures of that run follow, against the limits of the sign-off rows. The clock
+generator's figures come from `signoff sim` runs of its bench in the same target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 11 11 11 11 11 11
+
+   * - figure (limit)
+     - bench
+     - ss_cold_high
+     - ff_hot_low
+     - sf_low
+     - fs_low
+     - ss_bcs
+     - ff_wcs
+   * - ota_gain (>= 60 dB)
+     - ota
+     - 66.04
+     - 60.10
+     - 62.82
+     - 62.61
+     - 65.05
+     - 61.97
+   * - ota_pm (>= 55 deg)
+     - ota
+     - 80.9
+     - 78.8
+     - 83.4
+     - 84.7
+     - 81.8
+     - 80.3
+   * - ota_cm_pm (>= 45 deg)
+     - ota
+     - 89.9
+     - 90.9
+     - 90.5
+     - 91.9
+     - 91.8
+     - 89.8
+   * - ota_pm_sample (>= 55 deg)
+     - ota
+     - 89.4
+     - 87.1
+     - 90.3
+     - 89.5
+     - 89.7
+     - 88.1
+   * - ota_cm_pm_sample (>= 45 deg)
+     - ota
+     - 99.7
+     - 100.8
+     - 101.0
+     - 102.5
+     - 82.1
+     - 98.5
+   * - settling (<= 14 ns)
+     - settle
+     - 7.82
+     - 7.05
+     - 8.63
+     - 7.63
+     - 7.85
+     - 7.89
+   * - sample_error (<= 0.1 %)
+     - settle
+     - 0.029
+     - 0.052
+     - 0.086
+     - 0.055
+     - **0.116**
+     - 0.039
+   * - iq_ratio (<= 0.1 %)
+     - ratio
+     - 0.0064
+     - 0.0120
+     - 0.0083
+     - 0.0076
+     - 0.0107
+     - 0.0054
+   * - inj_iq_ratio (<= 0.1 %)
+     - ratio
+     - 0.0035
+     - 0.0135
+     - 0.0040
+     - 0.0074
+     - 0.0160
+     - 0.0050
+   * - switch_stress (<= 1.32 V)
+     - switch
+     - **1.431**
+     - 1.191
+     - 1.194
+     - 1.192
+     - 1.253
+     - **1.363**
+   * - supply_order (<= 10 uA)
+     - supply
+     - 0.00004
+     - 0.0070
+     - 0.0013
+     - 0.0002
+     - 0.00004
+     - 0.0070
+   * - startup (<= 2 us)
+     - startup
+     - **stopped**
+     - 0.344
+     - 0.344
+     - 0.375
+     - 0.485
+     - 0.344
+   * - comparator decision time (ns)
+     - comparator
+     - 0.80
+     - 0.85
+     - 1.07
+     - 1.16
+     - **none**
+     - 0.51
+   * - comparator decisions against input (0)
+     - comparator
+     - 0
+     - 0
+     - 0
+     - 0
+     - **1**
+     - 0
+   * - non-overlap, P1 to P2 (ns)
+     - clkgen
+     - 0.61
+     - 0.50
+     - 0.63
+     - 0.58
+     - 0.57
+     - 0.57
+   * - P1 to P1D delay (ns)
+     - clkgen
+     - 0.29
+     - 0.25
+     - 0.29
+     - 0.31
+     - 0.32
+     - 0.26
+   * - P2 width (ns)
+     - clkgen
+     - 14.84
+     - 15.01
+     - 14.87
+     - 14.88
+     - 14.92
+     - 14.88
+
+Four cases failed, and each is on the open-item list with its figure.
+
+- The switch bench reads 1.431 V at ss_cold_high, on XMNI, XMNH and XMND of the input
+  bootstrap, the devices between the bottom plate and the gate or HOLD. These are the
+  pairs of the falling-edge case of design failure 19, larger here because the slow
+  devices discharge the gate later. The waveform was not read. ff_wcs repeats the ff
+  figure of the CI run. The row is already open after three recorded attempts.
+- The sampled error on W2Q reads 0.116% at ss_bcs, about 87 uV on a held value of 75 mV,
+  the same fixed error that design failure 24 describes, against a smaller capacitance.
+- The comparator bench at ss_bcs found its threshold, but one of the 1 mV steps past it
+  (0.89 mV by the bench's reading) was decided against its input, so no decision time was
+  read.
+- The start-up run at ss_cold_high stopped with "timestep too small" at node VREFP 98 ns
+  into the supply ramp. See the next paragraph for the reruns.
+
+No block was mended for these cases in this work. The locked corners are unchanged.

@@ -10,10 +10,12 @@ own unit array, lets self-test logic measure the noise transfer matrix for I/Q
 calibration.
 
 Every block is transistors, simulated as a schematic with junction areas and estimated
-wire loads. The first circuit has been repaired at the slow corner: its mid-rail switches
-are bootstrapped, the test bits pass through the DAC's own units, and the comparator is a
-StrongARM latch. The layout of the first complex integrator, the model and the self-test
-logic are still to come.
+wire loads. The mid-rail switches are bootstrapped, the test bits pass through the DAC's
+own units, and the comparator is a StrongARM latch. Before the first complex integrator is
+drawn, its core was repaired once more: each bootstrap holds its bottom plate at the input
+on the rising edge, the OTA keeps 60 dB of gain over the output swing that the loop uses,
+and the PMOS devices on reference rails sit in wells on VREFP. The layout of the first
+complex integrator, the model and the self-test logic are still to come.
 
 ## 1 Block diagram
 
@@ -100,7 +102,17 @@ Noise is not part of these figures: ngspice's devices are silent in a transient,
 SQNR above is quantization and circuit error only. The estimate of thermal noise from
 .noise and kT/C comes with the model.
 
-## 3 Use
+## 3 Supplies
+
+VDDA must be applied before VCM, the references and the inputs, and removed after them.
+VDDD may be applied or removed at any time while the rest is up, because every PMOS device
+whose source is a reference, or a rail switched from one, sits in a well on VREFP. The
+supply bench holds the current that the references and VCM push into an unpowered VDDD
+(row supply_order, at most 10 uA). The other orders are not simulated. VCM applied with
+VDDA off would forward-bias the wells of the OTA's CMFB reset switches, and inputs applied
+with VREFP off would forward-bias the DAC's wells through its plates.
+
+## 4 Use
 
 The project needs `signoff`, a sign-off tool, on the PATH, together with ngspice 45 and
 the IHP SG13G2 kit under PDK_ROOT; they come with the machine image and are not
@@ -112,16 +124,17 @@ the pending list.
 |---|---|
 | `make demo` | runs the typical whole-modulator transient, prints its SQNR and writes doc/spectrum.png |
 | `make test` | runs everything that CI runs: the measurement tests, then `signoff run` on signoff/osaquad.toml, then prints signoff/pending |
+| `make crossed` | runs each block's shortest bench at the crossed corners of benches/crossed.toml, a design run outside CI |
 
 `.ci/run` installs the Python packages it uses and calls `make test`.
 
-## 4 Files
+## 5 Files
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file: clkgen, bias, ota, bootsw, bootvcm, cint1, cint2, strongarm, quant, dac and the top osaquad |
-| benches/ | ngspice decks: ota, settle, ratio, mod, startup, comparator, and design benches for the clock generator, the switches and the comparator decisions in the loop (decide) |
+| benches/ | ngspice decks: ota, settle, ratio, mod, startup, comparator, switch, supply, and design benches for the clock generator and the comparator decisions in the loop (decide); crossed.toml, the configuration of the crossed-corner runs |
 | meas/ | numpy measurements read by the benches' post steps |
 | tests/ | pytest tests of the measurements |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configuration, the locked limits, the cells and benches that both configurations use, and the pending list |
 | doc/ | the design review record, the design failures and plots |
