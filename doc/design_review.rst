@@ -778,6 +778,8 @@ Four cases failed, and each is on the open-item list with its figure.
   (0.89 mV by the bench's reading) was decided against its input, so no decision time was
   read.
 - The start-up run at ss_cold_high stopped with "timestep too small" at node VREFP 98 ns
-  into the supply ramp. See the next paragraph for the reruns.
+  into the supply ramp. A copy of its deck at trtol 7 instead of 20, run by ngspice
+  directly, ran to the end and read 0.44 us, so the circuit starts there, and the stop
+  belongs to the bench's truncation tolerance.
 
 No block was mended for these cases in this work. The locked corners are unchanged.
