@@ -442,3 +442,34 @@ wider booster inputs. The committed OTA has a 12u/0.5u mirror and a 96 um pair, 
 -20 C, design runs). Across these sizings the sampled error stayed near a fixed 70 to
 90 uV, so the W2Q figure, which is relative to a held value of 75 mV, keeps little
 margin.
+
+25 The bootstrap's falling edge at slow devices and high supply
+===============================================================
+
+The crossed-corner run of commit 6a29c06 read 1.431 V on the switch bench at ss, 1.32 V,
+-20 C with worst-case passives, against 1.19 to 1.25 V at the other crossed corners with
+1.08 V and 1.363 V at ff, 1.32 V, 85 C. The figure sits on XMNI, XMNH and XMND of the
+input bootstrap, the devices between the bottom plate and the gate or HOLD, which are the
+pairs of the falling-edge case of failure 19. Slow devices discharge the gate later while
+XMNB pulls the bottom plate down, and the high supply adds to the boosted swing. The
+waveform was not read, and no mend was tried, because the row already stands open after
+three attempts.
+
+26 A comparator decision against a 1 mV input at slow devices with small capacitors
+===================================================================================
+
+In the same run the comparator bench at ss, 1.08 V, -20 C with best-case passives found
+its threshold (-1.60 mV), but decided one of its timing steps, 0.89 mV past the
+threshold by the bench's reading, against the input, so the decision times of that run
+were not read. Every other crossed corner decided every step, in 0.51 to 1.16 ns. The
+cause was not looked into, and the comparator's rework waits for the rest of the
+specification.
+
+27 The start-up run stopped at slow devices and high supply
+===========================================================
+
+In the same run the start-up bench stopped at ss, 1.32 V, -20 C with worst-case passives,
+with "timestep too small" at node VREFP 98 ns into the supply ramp. A copy of the deck at
+trtol 7 instead of 20, run by ngspice directly, ran to the end in 12.2 CPU-minutes and
+read 0.44 us, so the circuit starts and the stop belongs to the bench's tolerance. The
+bench keeps trtol 20 at the locked corners, where it has not stopped.
