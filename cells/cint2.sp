@@ -8,8 +8,11 @@
 * ---------------------------------------------------------------------------
 * OTAs
 * ---------------------------------------------------------------------------
-XOTAI   VDDA VSS SIN SIP W2IP W2IN VCM VBP VBPC VBNC VBN P1 P1B P2 P2B ota
-XOTAQ   VDDA VSS SQN SQP W2QP W2QN VCM VBP VBPC VBNC VBN P1 P1B P2 P2B ota
+* The CMFB transfer switches run on P1D, not P1. Opening on P1 they put about
+* 47 uV of differential charge on W2Q as the right plates opened (ss, 1.08 V,
+* -20 C, best-case caps); on P1D the branch charge is already fixed.
+XOTAI   VDDA VSS SIN SIP W2IP W2IN VCM VBP VBPC VBNC VBN P1D P1DB P2 P2B ota
+XOTAQ   VDDA VSS SQN SQP W2QP W2QN VCM VBP VBPC VBNC VBN P1D P1DB P2 P2B ota
 
 * ---------------------------------------------------------------------------
 * IP side
