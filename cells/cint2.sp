@@ -8,9 +8,9 @@
 * ---------------------------------------------------------------------------
 * OTAs
 * ---------------------------------------------------------------------------
-* The CMFB transfer switches run on P1D, not P1. Opening on P1 they put about
-* 47 uV of differential charge on W2Q as the right plates opened (ss, 1.08 V,
-* -20 C, best-case caps); on P1D the branch charge is already fixed.
+* The CMFB transfer switches open on P1D rather than P1. On P1 their turn-off
+* charge moved W2Q by about 40 uV just as the right plates opened (ss, 1.08 V,
+* -20 C, best-case caps). By P1D the branch charge is already fixed.
 XOTAI   VDDA VSS SIN SIP W2IP W2IN VCM VBP VBPC VBNC VBN P1D P1DB P2 P2B ota
 XOTAQ   VDDA VSS SQN SQP W2QP W2QN VCM VBP VBPC VBNC VBN P1D P1DB P2 P2B ota
 
