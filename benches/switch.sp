@@ -44,12 +44,12 @@ XMSPARE5 VCM PH_SPARE5 VCM 0 sg13_lv_nmos w=24u l=0.13u ng=4 ad=5.4p as=7.2p pd=
 XMSPARE6 VCM PH_SPARE6 VCM 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.6p as=4.8p pd=20.4u ps=27.2u
 
 * other gates, summed over cint1, cint2, four OTAs, two quantizers and the DAC
-XGP1     0 P1 0 0 sg13_lv_nmos w=28u l=0.13u ng=8 ad=6.3p as=8.4p pd=36.8u ps=50.4u
-XGP1B    VDDD P1B VDDD VDDD sg13_lv_pmos w=3.2u l=0.13u ad=0.96p as=0.96p pd=7u ps=7u
+XGP1     0 P1 0 0 sg13_lv_nmos w=32u l=0.13u ng=8 ad=7.2p as=9.6p pd=40.8u ps=54.4u
+XGP1B    VDDD P1B VDDD VDDD sg13_lv_pmos w=6.4u l=0.13u ng=2 ad=1.4p as=2.9p pd=7.9u ps=15.8u
 XGP2     0 P2 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 ad=9p as=12p pd=51u ps=68u
 XGP2B    VDDD P2B VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.8p as=3.6p pd=9.8u ps=19.6u
-XGP1DN   0 P1D 0 0 sg13_lv_nmos w=5u l=0.13u ad=1.5p as=1.5p pd=10.6u ps=10.6u
-XGP1DBP  VDDD P1DB VDDD VDDD sg13_lv_pmos w=4.2u l=0.13u ad=1.26p as=1.26p pd=9u ps=9u
+XGP1DN   0 P1D 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XGP1DBP  VDDD P1DB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XGP2DN   0 P2D 0 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.6p as=4.8p pd=20.4u ps=27.2u
 XGP2DP   VDDD P2D VDDD VDDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=9p as=12p pd=51u ps=68u
 XGP2DBN  0 P2DB 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 ad=9p as=12p pd=51u ps=68u

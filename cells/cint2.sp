@@ -8,11 +8,8 @@
 * ---------------------------------------------------------------------------
 * OTAs
 * ---------------------------------------------------------------------------
-* The CMFB transfer switches open on P1D rather than P1. On P1 their turn-off
-* charge moved W2Q by about 40 uV just as the right plates opened (ss, 1.08 V,
-* -20 C, best-case caps). By P1D the branch charge is already fixed.
-XOTAI   VDDA VSS SIN SIP W2IP W2IN VCM VBP VBPC VBNC VBN P1D P1DB P2 P2B ota
-XOTAQ   VDDA VSS SQN SQP W2QP W2QN VCM VBP VBPC VBNC VBN P1D P1DB P2 P2B ota
+XOTAI   VDDA VSS SIN SIP W2IP W2IN VCM VBP VBPC VBNC VBN P1 P1B P2 P2B ota
+XOTAQ   VDDA VSS SQN SQP W2QP W2QN VCM VBP VBPC VBNC VBN P1 P1B P2 P2B ota
 
 * ---------------------------------------------------------------------------
 * IP side
