@@ -473,3 +473,21 @@ with "timestep too small" at node VREFP 98 ns into the supply ramp. A copy of th
 trtol 7 instead of 20, run by ngspice directly, ran to the end in 12.2 CPU-minutes and
 read 0.44 us, so the circuit starts and the stop belongs to the bench's tolerance. The
 bench keeps trtol 20 at the locked corners, where it has not stopped.
+
+28 The sampled W2Q error at slow devices with small capacitors
+==============================================================
+
+The crossed-corner run of commit 6a29c06 read a sampled W2Q error of 0.116% at ss,
+1.08 V, -20 C with best-case passives, 87 uV on a held value of 75 mV, against the 0.1%
+row. Copies of the settle deck with single switch groups opened 0.7 ns later split it.
+About 40 uV came from the turn-off of the second integrator's CMFB transfer switches on
+the same P1 edge that opens the right plates, about 11 uV from the right-plate switches'
+common-mode kick, and about 23 uV was output not yet settled after the sampling load.
+Scaling the Q input showed about 22 uV fixed and 0.083% of the held value. Moving that
+integrator's CMFB transfer to P1D and P1DB brought the figure to 0.093% there and 0.089% at
+ss, -20 C (settle bench, design runs on commit 564eb8b). The crossed-corner run of that
+circuit (commit e6dccc6) then showed the W2 common mode 16 to 38 mV below VCM at ff, 1.32 V,
+85 C with worst-case passives, wandering over about 24 cycles, and the start-up figure
+rose from 0.34 to 2.28 us against the 2 us row. The CMFB transfer's charge injection was
+balanced for the P1 edges, and P1DB carries a much larger load. The change was reverted,
+and the W2Q case stays on the open-item list.
