@@ -570,8 +570,8 @@ named bench, "CI run" the sign-off run recorded in section 4.
 =================
 
 Each block's shortest bench was run once, outside CI, at corners that cross the
-specification's ranges (`make crossed` on a clean clone of commit 6a29c06, the circuit of
-this CI run, 8 cores). The corners are given in the next table.
+specification's ranges (`make crossed` on a clean clone of commit 6a29c06, 8 cores). Its
+cells and benches are those of the CI run of section 4. The corners are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -772,8 +772,11 @@ Four cases failed, and each is on the open-item list with its figure.
   pairs of the falling-edge case of design failure 19, larger here because the slow
   devices discharge the gate later. The waveform was not read. ff_wcs repeats the ff
   figure of the CI run. The row is already open after three recorded attempts.
-- The sampled error on W2Q reads 0.116% at ss_bcs, about 87 uV on a held value of 75 mV,
-  the same fixed error that design failure 24 describes, against a smaller capacitance.
+- The sampled error on W2Q reads 0.116% at ss_bcs, about 87 uV on a held value of 75 mV.
+  Moving the second integrator's CMFB transfer from P1 to P1D brought it to 0.093%, but
+  the next crossed-corner run (commit e6dccc6) showed W2's common mode 16 to 38 mV below
+  VCM at ff_wcs and a start-up figure of 2.28 us there, so the change was reverted
+  (design failure 28).
 - The comparator bench at ss_bcs found its threshold, but one of the 1 mV steps past it
   (0.89 mV by the bench's reading) was decided against its input, so no decision time was
   read.
@@ -782,4 +785,8 @@ Four cases failed, and each is on the open-item list with its figure.
   directly, ran to the end and read 0.44 us, so the circuit starts there, and the stop
   belongs to the bench's truncation tolerance.
 
-No block was mended for these cases in this work. The locked corners are unchanged.
+No mend is kept for these cases, and each stays on the open-item list. The crossed
+configuration keeps every case as a row for its next run. Of the failing corners only
+ss_cold_high could also stand in the sign-off configuration, as the ss corner with its
+supplies set to 1.32 V. The others cross passives or process against the locked corners.
+The locked corners are unchanged.
