@@ -303,14 +303,16 @@ StrongARM trial comparator) are recorded with their figures in the design failur
 4 Run times of the CI sign-off run
 ==================================
 
-The table below gives the wall-clock time of each bench run in the CI sign-off run of
-the repaired circuit (`.ci/run` on a clean clone of commit 81cda79, 8 cores, eight runs at a
-time), from the times of the files in each run folder, beside the budget of the plan
-(architecture, section 7). The run took 35 min of wall-clock time for the whole of `.ci/run`
-and 173 CPU-minutes in its simulations, with no other simulation on the machine. The
-two CI runs of this circuit before it (commits e73dcff and 99627d2, the ratio bench at
-looser tolerances) took 34 and 41 min and 167 and 195 CPU-minutes. The CI run of the first
-circuit (commit ec7c0c6) took 26 min and 116 CPU-minutes.
+The table below gives the time of each bench run in the CI sign-off run of the circuit
+repaired before its layout (`.ci/run` on a clean clone of commit c74912b with an empty
+HOME, 8 cores, eight runs at a time, nothing else simulating). Each figure is read from
+the times of the files in its run folder. With one ngspice thread a run and no more runs
+than cores, that is the run's CPU time. A sampler of the ngspice processes' CPU time,
+started 12 minutes in, agreed within 3% for the whole-modulator and switch runs. The budget is the
+plan's (architecture, section 7). The whole of `.ci/run` took 39.9 min of wall-clock time
+and 208 CPU-minutes in its simulations. Earlier CI runs took 35 min and 173 CPU-minutes
+(commit 81cda79, the repaired circuit) and 26 min and 116 CPU-minutes (commit ec7c0c6, the
+first circuit).
 
 .. list-table::
    :header-rows: 1
@@ -320,45 +322,56 @@ circuit (commit ec7c0c6) took 26 min and 116 CPU-minutes.
      - runs
      - each
      - sum
-     - budget
+     - first budget
    * - ota
      - 9
-     - 0.7 to 1.0 min
-     - 7.5 min
+     - 0.7 to 1.3 min
+     - 7.3 min
      - 6 min
    * - settle
      - 9
      - 1.6 to 1.9 min
-     - 16.2 min
+     - 15.9 min
      - 14 min
    * - ratio
      - 33
-     - 1.0 to 1.5 min
-     - 40.3 min
+     - 1.1 to 1.6 min
+     - 44.9 min
      - 31 min
    * - mod
      - 3
-     - 25.1 to 27.3 min
-     - 79.6 min
+     - 28.2 to 31.6 min
+     - 90.5 min
      - 36 min
    * - startup
      - 3
-     - 6.1 to 6.7 min
-     - 19.3 min
+     - 8.0 to 8.7 min
+     - 25.3 min
      - 9 min
    * - comparator
      - 30
-     - 0.3 to 0.4 min
-     - 9.7 min
+     - 0.3 to 0.5 min
+     - 12.8 min
+     - none
+   * - switch
+     - 6
+     - 1.7 to 2.2 min
+     - 11.5 min
+     - none
+   * - supply
+     - 3
+     - 2 s
+     - 0.1 min
      - none
 
-signoff starts the runs in the order of the locked rows, so the three whole-modulator
-runs begin 7.6 min in and set the wall-clock time. The whole run is over both the
-30-minute aim and the 150 CPU-minute budget, before the model, the logic, the layout and the
-faults are added. The whole-modulator transient, which the bootstrapped switches raised
-from about 21 to 25 to 27 CPU-minutes in this run (726 transistors against 596), is the item to cut,
-followed by the start-up bench. The comparator bench's 30 samples, a row of the project's
-own, have no line in the plan's budget.
+The run meets the plan's present aim of 60 minutes on 8 cores and 230 CPU-minutes, but
+only with half of the specification built, and 22 CPU-minutes are left for the drawn
+first integrator, the model, the logic's flow and the faults, which the first budget put
+at 50. The whole-modulator transients (90.5 min, 43%) and the ratio bench's 33 runs
+(44.9 min, 22%) are the items to cut. The OTA's larger devices and the bootstraps' new
+device raised each whole-modulator transient from 25 to 27 CPU-minutes to 28 to 32, and
+the start-up runs from 6.1 to 6.7 to 8.0 to 8.7. The switch bench, new as a row, costs
+11.5 CPU-minutes, mostly from its 7 ps step limit.
 
 5 Review of a proposed quantizer change
 =======================================

@@ -44,55 +44,72 @@ P is a crossing of differential wires.
 ## 2 Results
 
 All figures below come from one CI sign-off run (`.ci/run` on a clean clone of commit
-81cda79, 8 cores, which runs `signoff run signoff/osaquad.toml` and leaves
-build/signoff/osaquad/report.json). Every figure is simulated from the schematic, since
-nothing is drawn yet. Each row is run at tt, ss and ff (ota and settle also at -20, 27 and
-85 C each), and the worst figure is given with its corner. Rows not yet met, and every part
-not built yet, are listed in signoff/pending, which CI prints.
+c74912b with an empty HOME, 8 cores, which runs `signoff run signoff/osaquad.toml` and
+leaves build/signoff/osaquad/report.json). Every figure is simulated from the schematic,
+since nothing is drawn yet. Each row is run at tt, ss and ff (ota and settle also at -20,
+27 and 85 C each, the switch bench at -20 and 85 C), and the worst figure is given with its
+corner. The OTA's gain is the lowest incremental DC gain over +-0.3 V of differential
+output. Rows not yet met, and every part not built yet, are listed in signoff/pending,
+which CI prints.
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| ota_gain | >= 60 dB | 60.4 dB (60.4 to 63.2) | ss 85 C | schematic | met |
-| ota_pm | >= 55 deg | 75.5 deg (75.5 to 91.5) | ff -20 C | schematic | met |
-| ota_cm_pm | >= 45 deg | 86.3 deg (86.3 to 89.7) | ff -20 C | schematic | met |
-| settling | <= 14 ns | 11.0 ns (8.7 to 11.0) | ss 85 C | schematic | met |
-| iq_ratio | <= 0.1 % | 0.023 % (0.007 to 0.023) | ss | schematic | met |
-| iq_ratio_random | sigma <= 0.25 % | 0.133 % over 30 samples | tt | schematic | met |
-| sqnr_tt | >= 40 dB | 47.3 dB | tt | schematic | met |
-| sqnr | >= 36 dB | 46.3 dB (46.3 to 47.3) | ff | schematic | met |
-| power | <= 11 mW | 4.08 mW | tt | schematic | met |
-| startup | <= 2 us | 0.34 us (0.11 to 0.34) | ss | schematic | met |
+| ota_gain | >= 60 dB | 60.7 dB (60.7 to 65.3) | ss 85 C | schematic | met |
+| ota_pm | >= 55 deg | 71.5 deg (71.5 to 90.0) | ff -20 C | schematic | met |
+| ota_cm_pm | >= 45 deg | 89.5 deg (89.5 to 91.8) | ff -20 C | schematic | met |
+| settling | <= 14 ns | 10.5 ns (6.9 to 10.5) | ss 85 C | schematic | met |
+| iq_ratio | <= 0.1 % | 0.010 % (0.004 to 0.010) | ss | schematic | met |
+| iq_ratio_random | sigma <= 0.25 % | 0.136 % over 30 samples | tt | schematic | met |
+| sqnr_tt | >= 40 dB | 44.1 dB | tt | schematic | met |
+| sqnr | >= 36 dB | 44.1 dB (44.1 to 46.8) | tt | schematic | met |
+| power | <= 11 mW | 4.95 mW | tt | schematic | met |
+| startup | <= 2 us | 0.50 us (0.34 to 0.50) | ss | schematic | met |
 | model_sndr, agreement, lms, reset, flow rows | | not built yet | | | open |
 
 The project adds rows of its own, judged in the same run.
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| ota_pm_sample (sampling phase) | >= 55 deg | 82.5 deg (82.5 to 90.7) | ff 85 C | schematic | met |
-| ota_cm_pm_sample | >= 45 deg | 80.3 deg (80.3 to 100.8) | ss -20 C | schematic | met |
-| sample_error (plates against the held output when P1 falls) | <= 0.1 % | 0.095 % (0.015 to 0.095) | ss -20 C | schematic | met |
-| inj_iq_ratio (I-to-Q error of the injection weights) | <= 0.1 % | 0.037 % (0.006 to 0.037) | ss | schematic | met |
+| ota_pm_sample (sampling phase) | >= 55 deg | 85.7 deg (85.7 to 92.6) | ff 85 C | schematic | met |
+| ota_cm_pm_sample | >= 45 deg | 80.7 deg (80.7 to 100.6) | ss -20 C | schematic | met |
+| sample_error (plates against the held output when P1 falls) | <= 0.1 % | 0.099 % (0.012 to 0.099) | ss -20 C | schematic | met |
+| inj_iq_ratio (I-to-Q error of the injection weights) | <= 0.1 % | 0.007 % (0.003 to 0.007) | ss | schematic | met |
+| switch_stress (any two terminals of a bootstrap device or main switch) | <= 1.32 V | 1.366 V (1.207 to 1.366) | ff -20 C | schematic | missed |
+| supply_order (current into an unpowered VDDD) | <= 10 uA | 0.007 uA | ff | schematic | met |
 | comparator_offset | sigma <= 2 mV | 3.64 mV over 30 samples | tt | schematic | missed |
 
-The comparator's offset misses its budget after three recorded attempts (design failures,
-15): a faster sizing reached 2.91 mV but decided against its input more often in the
-loop, and 2 mV would cost a decision time of about 1.6 ns at ss. The OTA meets the
-sampled-error row only with twice its first current, which leaves 0.4 dB of gain margin at
-ss, 85 C (design failures, 16).
+Two rows miss after three recorded attempts each. At ff the bootstraps' edges still pass
+1.32 V for a few tens of picoseconds, through four small mechanisms that design failure
+19 lists, and the switch bench reads 1.25 V at ss and 1.31 V at tt. The comparator's
+offset misses its budget (design failures, 15): a faster sizing reached 2.91 mV but
+decided against its input more often in the loop, and 2 mV would cost a decision time of
+about 1.6 ns at ss. The OTA meets its gain row by 0.7 dB at ss, 85 C, and the sampled
+error keeps 0.001 points of margin at ss, -20 C (design failures, 23, 24 and 28).
+
+The SQNR at tt reads 44.1 dB, against 47.3 dB in the CI run of commit 81cda79 before these
+repairs and 49.3 dB for the ideal loop on the same record. The 256-cycle estimate spreads
+by about 2 dB over tone phase, and the change has not been attributed.
 
 The same run printed these further figures of the benches.
 
 | figure | value | bench, corner |
 |---|---|---|
-| injection weight, I and Q (share of the DAC step) | 0.25001 and 0.25003 | ratio, tt |
-| image level (noise in the image band, 256 points) | -12.3 dBc | mod, tt |
+| OTA gain at zero output, lowest | 62.37 dB | ota, ss 85 C |
+| injection weight, I and Q (share of the DAC step) | 0.25001 and 0.25002 | ratio, tt |
+| image level (noise in the image band, 256 points) | -12.8 dBc | mod, tt |
 
-The CI run took 35 min of wall-clock time and 173 CPU-minutes, over the plan's 30 minutes
-and 150 CPU-minutes. Each whole-modulator transient takes 25.1 to 27.3 CPU-minutes, against the
-10-minute aim, which stays on the open-item list after three recorded attempts (design
-review record, sections 3.2 and 4).
+The CI run took 39.9 min of wall-clock time and 208 CPU-minutes, within the plan's 60
+minutes and 230 CPU-minutes, which are meant for the whole specification. Each
+whole-modulator transient takes 28.2 to 31.6 CPU-minutes, against the 10-minute aim,
+which stays on the open-item list after three recorded attempts (design review record,
+sections 3.2 and 4).
 
-The spectrum of that CI run's typical whole-modulator transient (256-cycle Hann record,
+The blocks' shortest benches were also run once at crossed corners (slow devices at
+1.32 V, fast devices at 1.08 V, skewed devices, and passives crossed against the devices),
+outside CI. The figures and the four cases that failed there are in the design review
+record, section 8.
+
+The spectrum of this CI run's typical whole-modulator transient (256-cycle Hann record,
 drawn by `python3 -m meas.plot` from its mod folder at tt; `make demo` draws it from a fresh
 run) is shown below.
 
