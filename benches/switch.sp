@@ -32,6 +32,25 @@ XSPARE1  VDDA 0 P1D P1DB VCM G_SPARE1 bootsw
 XSPARE2  VDDA 0 P1D P1DB VCM G_SPARE2 bootsw
 XSPARE3  VDDA 0 P1D P1DB VCM G_SPARE3 bootsw
 XSPARE4  VDDD 0 P1D P1DB VCM G_SPARE4 bootsw
+* The drawn bootstraps carry no wire loads or well. Their loads sit beside
+* them, on the inner plates by hierarchical name, as the stress at the rising
+* edge depends on the capacitance of BOT.
+XWTSPARE1  XSPARE1.TOP 0 cparasitic c=6f
+XWBSPARE1  XSPARE1.BOT 0 cparasitic c=8f
+XWGSPARE1  G_SPARE1 0 cparasitic c=4f
+XWISPARE1  XSPARE1.BOT VDDA cparasitic c=15f
+XWTSPARE2  XSPARE2.TOP 0 cparasitic c=6f
+XWBSPARE2  XSPARE2.BOT 0 cparasitic c=8f
+XWGSPARE2  G_SPARE2 0 cparasitic c=4f
+XWISPARE2  XSPARE2.BOT VDDA cparasitic c=15f
+XWTSPARE3  XSPARE3.TOP 0 cparasitic c=6f
+XWBSPARE3  XSPARE3.BOT 0 cparasitic c=8f
+XWGSPARE3  G_SPARE3 0 cparasitic c=4f
+XWISPARE3  XSPARE3.BOT VDDA cparasitic c=15f
+XWTSPARE4  XSPARE4.TOP 0 cparasitic c=6f
+XWBSPARE4  XSPARE4.BOT 0 cparasitic c=8f
+XWGSPARE4  G_SPARE4 0 cparasitic c=4f
+XWISPARE4  XSPARE4.BOT VDDD cparasitic c=15f
 XMSPARE1 VCM G_SPARE1 VCM 0 sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 XMSPARE2 VCM G_SPARE2 VCM 0 sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 XMSPARE3 VCM G_SPARE3 VCM 0 sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
@@ -40,6 +59,14 @@ XMSPARE4 VCM G_SPARE4 VCM 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps
 * spare plate-return drivers, cint2 and the second quantizer
 XSPARE5  VDDA 0 P2D P2DB VCM PH_SPARE5 bootvcm
 XSPARE6  VDDD 0 P2D P2DB VCM PH_SPARE6 bootvcm
+XWTSPARE5  XSPARE5.TOP 0 cparasitic c=12f
+XWBSPARE5  XSPARE5.BOT 0 cparasitic c=15f
+XWPSPARE5  PH_SPARE5 0 cparasitic c=15f
+XWISPARE5  XSPARE5.BOT VDDA cparasitic c=25f
+XWTSPARE6  XSPARE6.TOP 0 cparasitic c=12f
+XWBSPARE6  XSPARE6.BOT 0 cparasitic c=15f
+XWPSPARE6  PH_SPARE6 0 cparasitic c=15f
+XWISPARE6  XSPARE6.BOT VDDD cparasitic c=25f
 XMSPARE5 VCM PH_SPARE5 VCM 0 sg13_lv_nmos w=24u l=0.13u ng=4 ad=5.4p as=7.2p pd=30.6u ps=40.8u
 XMSPARE6 VCM PH_SPARE6 VCM 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.6p as=4.8p pd=20.4u ps=27.2u
 
@@ -84,6 +111,10 @@ XWCKC    CKC 0 cparasitic c=30f
 * one bootstrapped switch with its plate
 .subckt sampler SUPPLY CK CKB PRESET IN G OUT LEVEL w=4u c=80f
 XBOOT    SUPPLY 0 CK CKB IN G bootsw
+XWTBOOT   XBOOT.TOP 0 cparasitic c=6f
+XWBBOOT   XBOOT.BOT 0 cparasitic c=8f
+XWGBOOT   G 0 cparasitic c=4f
+XWIBOOT   XBOOT.BOT SUPPLY cparasitic c=15f
 XMAIN    IN G OUT 0 sg13_lv_nmos w={w} l=0.13u ad={0.3u*w} as={0.3u*w} pd={2*w+0.6u} ps={2*w+0.6u}
 CLOAD    OUT 0 {c}
 SPRESET  OUT LEVEL PRESET 0 preset
@@ -135,6 +166,10 @@ XQIN_HI   VDDD P1D P1DB P2D HI  G_QIN_HI  OUT_QIN_HI  VCM sampler w=4u c=155f
 
 * W1 and W2 plates, 32 units
 XRET      VDDA 0 P2D P2DB VCM PH_RET bootvcm
+XWTRET     XRET.TOP 0 cparasitic c=12f
+XWBRET     XRET.BOT 0 cparasitic c=15f
+XWPRET     PH_RET 0 cparasitic c=15f
+XWIRET     XRET.BOT VDDA cparasitic c=25f
 VRET_LO   END_RET_LO 0 {vcm - 0.3}
 VRET_HI   END_RET_HI 0 {vcm + 0.3}
 XMRET_LO  END_RET_LO PH_RET VCM 0 sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
@@ -149,6 +184,10 @@ IRET      0 PLATE_RET_0 pwl(0 0 {ton2} 0 {ton2 + 50p} {wtest} {toff2} {wtest} {t
 
 * quantizer X and threshold plates from VDDD, 4 units
 XQRET     VDDD 0 P2D P2DB VCM PH_QRET bootvcm
+XWTQRET    XQRET.TOP 0 cparasitic c=12f
+XWBQRET    XQRET.BOT 0 cparasitic c=15f
+XWPQRET    PH_QRET 0 cparasitic c=15f
+XWIQRET    XQRET.BOT VDDD cparasitic c=25f
 VQRET_LO  END_QRET_LO 0 {vcm - 0.3}
 VQRET_HI  END_QRET_HI 0 {vcm + 0.3}
 XMQRET_LO END_QRET_LO PH_QRET VCM 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u

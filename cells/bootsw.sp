@@ -11,9 +11,6 @@
 * follows IN, so GATE sits one supply above IN, less the charge shared with the
 * gate load.
 XCB      TOP BOT cap_cmim w=15u l=15u  $ 340 fF, eight times the gate node
-XWTOP    TOP VSS cparasitic c=6f
-XWBOT    BOT VSS cparasitic c=8f
-XWGATE   GATE VSS cparasitic c=4f
 
 * ---------------------------------------------------------------------------
 * Charge and discharge
@@ -45,10 +42,12 @@ XMND     GATE HOLD BOT BOT sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=
 * substrate (the kit's isolbox, n-ring at VDDA) and tied to BOT. Their
 * gate-to-bulk and drain-to-bulk then stay within the supply although GATE
 * rises to IN plus VDDA. The main switches keep their bulk at VSS.
-* The schematic carries only the well's junction capacitance. The isolbox
-* diode model stops the ratio bench at its loose tolerances (timestep too
-* small at tt), and the junction is always reverse biased.
-XISO     BOT VDDA cparasitic c=15f  $ well of 6u x 5u
+* The cell carries no wire loads and no well capacitance, so that it can be
+* drawn. A schematic user puts them beside the instance, reaching TOP and BOT
+* by hierarchical name: 6 fF on TOP, 8 fF on BOT and 4 fF on GATE to VSS, and
+* 15 fF from BOT to the supply for the well (a cparasitic, because the isolbox
+* diode model stops the ratio bench at its loose tolerances and the junction
+* is always reverse biased).
 
 * ---------------------------------------------------------------------------
 * Voltage stress

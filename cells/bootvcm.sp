@@ -13,9 +13,6 @@
 * that of bootsw, and without XMNS it would drag the floating BOT 0.3 V below
 * VSS when CK rises.
 XCB      TOP BOT cap_cmim w=22u l=22u  $ 730 fF, eight times the phase node
-XWTOP    TOP VSS cparasitic c=12f
-XWBOT    BOT VSS cparasitic c=15f
-XWPHASE  PHASE VSS cparasitic c=15f
 
 * ---------------------------------------------------------------------------
 * Charge and discharge
@@ -37,7 +34,9 @@ XMND     PHASE HOLD BOT BOT sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps
 * ---------------------------------------------------------------------------
 * Isolated well at BOT, as in bootsw, with XMNS inside
 * ---------------------------------------------------------------------------
-XISO     BOT VDDA cparasitic c=25f  $ well of 8u x 6u
+* As in bootsw, a schematic user puts the loads beside the instance: 12 fF on
+* TOP, 15 fF on BOT and 15 fF on PHASE to VSS, and 25 fF from BOT to the
+* supply for a well of 8u x 6u.
 
 * ---------------------------------------------------------------------------
 * Voltage stress

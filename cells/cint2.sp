@@ -135,11 +135,34 @@ XBW2IP   VDDA VSS P1D P1DB W2IP GW2IP bootsw
 XBW2IN   VDDA VSS P1D P1DB W2IN GW2IN bootsw
 XBW2QP   VDDA VSS P1D P1DB W2QP GW2QP bootsw
 XBW2QN   VDDA VSS P1D P1DB W2QN GW2QN bootsw
+* The drawn bootstraps carry no wire loads or well. Their loads sit here, on
+* the inner plates by hierarchical name, as the stress at the rising edge
+* depends on the capacitance of BOT.
+XWTBW2IP  XBW2IP.TOP VSS cparasitic c=6f
+XWBBW2IP  XBW2IP.BOT VSS cparasitic c=8f
+XWGBW2IP  GW2IP VSS cparasitic c=4f
+XWIBW2IP  XBW2IP.BOT VDDA cparasitic c=15f
+XWTBW2IN  XBW2IN.TOP VSS cparasitic c=6f
+XWBBW2IN  XBW2IN.BOT VSS cparasitic c=8f
+XWGBW2IN  GW2IN VSS cparasitic c=4f
+XWIBW2IN  XBW2IN.BOT VDDA cparasitic c=15f
+XWTBW2QP  XBW2QP.TOP VSS cparasitic c=6f
+XWBBW2QP  XBW2QP.BOT VSS cparasitic c=8f
+XWGBW2QP  GW2QP VSS cparasitic c=4f
+XWIBW2QP  XBW2QP.BOT VDDA cparasitic c=15f
+XWTBW2QN  XBW2QN.TOP VSS cparasitic c=6f
+XWBBW2QN  XBW2QN.BOT VSS cparasitic c=8f
+XWGBW2QN  GW2QN VSS cparasitic c=4f
+XWIBW2QN  XBW2QN.BOT VDDA cparasitic c=15f
 XNOW2IP  W2IP GW2IP SW2IP VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ 0.9 pF; 210 Ohm at ss, -20 C
 XNOW2IN  W2IN GW2IN SW2IN VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XNOW2QP  W2QP GW2QP SW2QP VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XNOW2QN  W2QN GW2QN SW2QN VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XBVW2    VDDA VSS P2D P2DB VCM P2DV bootvcm
+XWTBVW2   XBVW2.TOP VSS cparasitic c=12f
+XWBBVW2   XBVW2.BOT VSS cparasitic c=15f
+XWPBVW2   P2DV VSS cparasitic c=15f
+XWIBVW2   XBVW2.BOT VDDA cparasitic c=25f
 XNVW2IP  SW2IP P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ 0.9 pF; 220 Ohm at VCM at ss, -20 C
 XNVW2IN  SW2IN P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XNVW2QP  SW2QP P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u

@@ -10,9 +10,24 @@
 * ---------------------------------------------------------------------------
 XBXP     VDDD VSS P1D P1DB XP GXP bootsw
 XBXN     VDDD VSS P1D P1DB XN GXN bootsw
+* The drawn bootstraps carry no wire loads or well. Their loads sit here, on
+* the inner plates by hierarchical name, as the stress at the rising edge
+* depends on the capacitance of BOT.
+XWTBXP    XBXP.TOP VSS cparasitic c=6f
+XWBBXP    XBXP.BOT VSS cparasitic c=8f
+XWGBXP    GXP VSS cparasitic c=4f
+XWIBXP    XBXP.BOT VDDD cparasitic c=15f
+XWTBXN    XBXN.TOP VSS cparasitic c=6f
+XWBBXN    XBXN.BOT VSS cparasitic c=8f
+XWGBXN    GXN VSS cparasitic c=4f
+XWIBXN    XBXN.BOT VDDD cparasitic c=15f
 XNXP     XP GXP SXP VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 4 units; 320 Ohm at ss, -20 C
 XNXN     XN GXN SXN VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XBVQ     VDDD VSS P2D P2DB VCM P2DV bootvcm
+XWTBVQ    XBVQ.TOP VSS cparasitic c=12f
+XWBBVQ    XBVQ.BOT VSS cparasitic c=15f
+XWPBVQ    P2DV VSS cparasitic c=15f
+XWIBVQ    XBVQ.BOT VDDD cparasitic c=25f
 XNXVP    SXP P2DV VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 4 units; 330 Ohm at VCM at ss, -20 C
 XNXVN    SXN P2DV VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
