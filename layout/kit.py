@@ -88,6 +88,11 @@ class Drawing:
         inner = b.enlarged(-enc, -enc) if cut != "TopVia1" else b.enlarged(-enc, -enc)
         nx = max(1, (inner.width() + space) // (size + space))
         ny = max(1, (inner.height() + space) // (size + space))
+        if nx > 3 and ny > 3 and cut != "TopVia1":
+            # arrays beyond 3 x 3 need the wider space (V1.b1 to V4.b1)
+            space = 290 if cut != "Cont" else 200
+            nx = max(1, (inner.width() + space) // (size + space))
+            ny = max(1, (inner.height() + space) // (size + space))
         span_x = nx * size + (nx - 1) * space
         span_y = ny * size + (ny - 1) * space
         x0 = b.center().x - span_x // 2
@@ -213,3 +218,11 @@ class Mos:
         x1 = chosen[0].center().x - 145
         x2 = chosen[-1].center().x + 145
         return d.rect("Metal2", box(x1, y - h, x2, y + h))
+
+
+def pcell(layout, name, params):
+    """One variant of any kit PCell per layout and parameter set."""
+    key = (id(layout), name, tuple(sorted(params.items())))
+    if key not in _VARIANTS:
+        _VARIANTS[key] = layout.create_cell(name, "SG13_dev", params)
+    return _VARIANTS[key]
