@@ -130,6 +130,17 @@ class Row:
     def skip(self, dx):
         self.x += dx
 
+    def well(self, start, x1, x2):
+        """NWell from x1 to x2 over the devices from index start and the taps."""
+        devices = self.devices[start:]
+        y1 = min(m.active.bottom for m in devices) - 310
+        y2 = max(m.active.top for m in devices) + 310
+        if self.up:
+            y1, y2 = min(y1, self.y - TAP - 240), max(y2, self.y + 240)
+        else:
+            y1, y2 = min(y1, self.y - 240), max(y2, self.y + TAP + 240)
+        return self.d.rect("NWell", box(x1, y1, x2, y2))
+
 
 # ---------------------------------------------------------------------------
 # Channels
@@ -300,9 +311,10 @@ def draw_boot(layout, name, size, inp, out):
     chan_a = Channel(d, max(t[2] for t in low.terminals) + 700, up=True)
     extra_a = {net: [xs[net]] for net in col_nets}
     extra_a["BOT"] = [bot_x]
-    chan_a.plan(low.terminals, ["VSS", "CKB", "BOT", inp, out, "HOLD", "CK", "VDDA"],
+    # CK kept off HOLD, whose kick at the rising edge sets the stress
+    chan_a.plan(low.terminals, ["VDDA", "CK", "VSS", "CKB", "BOT", inp, out, "HOLD"],
                 {n: v for n, v in extra_a.items() if n in {t[0] for t in low.terminals}})
-    order_b = ["VDDA", "CK", "HOLD", out, "TOP"]
+    order_b = ["CK", "VDDA", "HOLD", out, "TOP"]
     extra_b = {net: [xs[net]] for net in ["CK", "VDDA", "HOLD", out]}
     extra_b["TOP"] = [top_x]
     chan_b = Channel(d, 0, up=False).plan(dry.terminals, order_b, extra_b)
@@ -312,8 +324,6 @@ def draw_boot(layout, name, size, inp, out):
     # PMOS row
     high = Row(d, 0, top_track + TRACK_W // 2 + 900, up=False)
     _pmos_row(high, size, out)
-    for group in high.groups:
-        d.rect("NWell", group)
     chan_a.draw(low.terminals)
     chan_b.draw(high.terminals)
 
@@ -357,27 +367,24 @@ def draw_boot(layout, name, size, inp, out):
 
 def _pmos_row(row, size, out):
     """XMPC and XMPT in the well at TOP, XMPU in its own well at VDDA."""
-    row.groups = []
-    start = len(row.devices)
-    x_first = row.x
+    start, x1 = len(row.devices), row.x - 400
     row.tap("ntap1", "TOP")
     row.mos("pmos", size["mpc"], ("VDDA", out, "TOP"))
     row.mos("pmos", size["mpt"], ("TOP", "HOLD", out), gap=0)
-    row.groups.append(_well(row, start, x_first, row.x + 150))
+    row.well(start, x1, row.x + 150)
     row.skip(1500)
-    start = len(row.devices)
-    x_first = row.x
+    start, x1 = len(row.devices), row.x - 400
     row.mos("pmos", size["mpu"], ("HOLD", "CK", "VDDA"))
     row.tap("ntap1", "VDDA", gap=0)
-    row.groups.append(_well(row, start, x_first - 310, row.x + 240))
+    row.well(start, x1, row.x + 240)
 
 
-def _well(row, start, x1, x2):
-    devices = row.devices[start:]
-    y1 = min(m.active.bottom for m in devices) - 310
-    y2 = max(m.active.top for m in devices) + 310
-    tap_y = (row.y - 240, row.y + TAP + 240) if not row.up else (row.y - TAP - 240, row.y + 240)
-    return box(x1 - 240, min(y1, tap_y[0]), x2, max(y2, tap_y[1]))
+def to_origin(cell, pins):
+    """Moves the cell's own shapes and its pins so its box starts at 0, 0."""
+    shift = db.Trans(-cell.bbox().left, -cell.bbox().bottom)
+    cell.transform(shift)
+    return cell, {net: [(m, b.transformed(shift)) for m, b in boxes]
+                  for net, boxes in pins.items()}
 
 
 _DRAWN = {}
@@ -386,14 +393,14 @@ _DRAWN = {}
 def draw_bootsw(layout):
     key = (id(layout), "bootsw")
     if key not in _DRAWN:
-        _DRAWN[key] = draw_boot(layout, "bootsw", BOOTSW, "IN", "GATE")
+        _DRAWN[key] = to_origin(*draw_boot(layout, "bootsw", BOOTSW, "IN", "GATE"))
     return _DRAWN[key]
 
 
 def draw_bootvcm(layout):
     key = (id(layout), "bootvcm")
     if key not in _DRAWN:
-        _DRAWN[key] = draw_boot(layout, "bootvcm", BOOTVCM, "VCM", "PHASE")
+        _DRAWN[key] = to_origin(*draw_boot(layout, "bootvcm", BOOTVCM, "VCM", "PHASE"))
     return _DRAWN[key]
 
 
@@ -450,7 +457,8 @@ def draw_cint1_side(layout):
     row.tap("ptap1", "VSS", gap=0)
 
     # columns from the bottom channel to the top channel
-    through = ["X", "P1", "P2", "VCMI", "S", "VSS", "W1", "VCM", "P2DV"]
+    # VCMI parts X from P1 and VSS parts P2 from S
+    through = ["X", "VCMI", "P1", "P2", "VSS", "S", "W1", "VCM", "P2DV"]
     want = {"X": bx[0] + 8000, "W1": bx[1] + 8000}
     y_low, y_high = -6000, row_y + 6000
     xs = {}
@@ -558,7 +566,7 @@ def draw_cint1_side(layout):
         ty = chan.tap_column(net, x)
         column(d, x, ty - PAD // 2, top_edge)
         add_pin(net, box(x - COLUMN // 2, top_edge - 1000, x + COLUMN // 2, top_edge))
-    return cell, pins
+    return to_origin(cell, pins)
 
 
 # ---------------------------------------------------------------------------
