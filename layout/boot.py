@@ -424,7 +424,7 @@ def draw_cint1_side(layout):
     cell = layout.create_cell("cint1_side")
     d = kit.Drawing(layout, cell)
     outline = boot.bbox()
-    gap = 1200
+    gap = 2400
     shift_x = -outline.left
     shift_y = -outline.bottom
     bx = [shift_x, shift_x + outline.width() + gap]
@@ -448,7 +448,8 @@ def draw_cint1_side(layout):
     row.tap("ptap1", "VSS")
     row.mos("nmos", 4, ("DA", "GX", "X"))
     row.mos("nmos", 4, ("X", "GX", "DB"))
-    row.x = max(row.x, bx[0] + 11000)
+    middle = bx[1] - gap // 2
+    row.x = max(row.x, middle - 3700)
     row.mos("nmos", 4, ("VCMI", "P1", "R"))
     row.mos("nmos", 4, ("R", "P2", "S"))
     row.x = max(row.x, pin_x(1, "GATE") - 3000)
@@ -457,9 +458,10 @@ def draw_cint1_side(layout):
     row.tap("ptap1", "VSS", gap=0)
 
     # columns from the bottom channel to the top channel
-    # VCMI parts X from P1 and VSS parts P2 from S
+    # VCMI parts X from P1. S runs up the gap between the bootstraps, out from
+    # under their bottom plates, which follow X.
     through = ["X", "VCMI", "P1", "P2", "VSS", "S", "W1", "VCM", "P2DV"]
-    want = {"X": bx[0] + 8000, "W1": bx[1] + 8000}
+    want = {"X": bx[0] + 8000, "S": middle, "W1": bx[1] + 8000}
     y_low, y_high = -6000, row_y + 6000
     xs = {}
     for net in through:
