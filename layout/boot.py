@@ -12,7 +12,7 @@ from kit import box, db  # noqa: E402
 # ---------------------------------------------------------------------------
 # Sizes in nm
 # ---------------------------------------------------------------------------
-L = 0.13
+L = 0.13             # gate length in um
 TRACK = 600          # channel track pitch
 TRACK_W = 300        # channel track width on Metal2
 PAD = 290            # Via1 and Via2 landing pads
