@@ -108,6 +108,24 @@ class Drawing:
         for k in range(i, j):
             self.cuts(CUTS[k], b)
 
+    def stack(self, bottom, top, x, y):
+        """One cut per level from metal bottom up to metal top, centred at (x, y).
+
+        Pads are as small as the rules allow: 0.4 um squares, 0.62 um on
+        Metal5 under a TopVia1 and 1.64 um on TopMetal1.
+        """
+        i, j = METALS.index(bottom), METALS.index(top)
+        for k in range(i, j + 1):
+            h = 200
+            if METALS[k] == "TopMetal1":
+                h = 820
+            elif METALS[k] == "Metal5" and j > k:
+                h = 310
+            self.rect(METALS[k], box(x - h, y - h, x + h, y + h))
+        for k in range(i, j):
+            h = CUT[CUTS[k]][0] // 2
+            self.rect(CUTS[k], box(x - h, y - h, x + h, y + h))
+
     def wire(self, name, x1, y1, x2, y2, width=None):
         """A straight wire of the given width between two centre points."""
         w = width or WIDTH[name]
