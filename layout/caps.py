@@ -13,44 +13,60 @@ CELL = "cint1_caps"
 # ---------------------------------------------------------------------------
 # Dimensions, nm
 # ---------------------------------------------------------------------------
-PLATE       = 6200     # Metal5 bottom plate of a 5u x 5u unit
-MIM_INSET   = 600
-TOP_INSET   = 580      # TopMetal1 top plate inside the Metal5 plate
-GAP         = 1600     # plate to plate, between rows and column pairs
-AXIS_GAP    = 3600
-CLEAR       = 600      # VSS sheets to any other net
-PITCH_Y     = PLATE + GAP
-TRUNK_PITCH = 1200
-EDGE        = 1880     # first trunk from the channel side
-CHANNEL     = 2 * EDGE + 3 * TRUNK_PITCH
-STUB        = 1640
-STUB_SHIFT  = 1640
-TRACK_PITCH = 800
-WIRE        = 400
-WALL        = 300
-PIN_W       = 600
-PIN_H       = 1000
-JOG_NEAR    = 400      # crossing of an I and a Q bus at the axis
-JOG_FAR     = 1100
+PLATE        = 6200    # Metal5 bottom plate of a 5u x 5u unit
+MIM_INSET    = 600
+GAP          = 1600    # plate to plate, between rows and column pairs
+AXIS_GAP     = 3600
+CLEAR        = 600     # VSS sheet to any other net
+PITCH_Y      = PLATE + GAP
+ROWS         = 7
+TRUNK_PITCH  = 2000
+EDGE         = 1880    # keeps a far stub's pad 1.64 um from the other plate
+CHANNEL      = 2 * EDGE + 3 * TRUNK_PITCH
+STUB         = 1640
+STUB_SHIFT   = 1640
+TRACK_PITCH  = 1000
+WIRE         = 300
+WALL         = 300
+PIN_W        = 600
+PIN_H        = 1000
+JOG_NEAR     = 400     # where an I bus and its Q mirror cross at the axis
+JOG_FAR      = 1100
 
-BOTTOM_ROW0 = 1600     # lowest bus of the bottom-plate nets
-BOTTOM_PITCH = 700
-BAND_LOW    = 13300
-Y_DUMMY_LOW = BAND_LOW + 2400
-ROWS        = 7
+BOTTOM_ROW0  = 1600
+BOTTOM_PITCH = 1400
+BAND_LOW     = BOTTOM_ROW0 + 15 * BOTTOM_PITCH + 1150
+Y_DUMMY_LOW  = BAND_LOW + 2400
+TOP_PITCH    = 1600
+
+
+def row_y(r):
+    return Y_DUMMY_LOW + (r + 1) * PITCH_Y
+
+
+BAND_HIGH = row_y(ROWS) + PLATE + 2400
+TOP_ROW0  = BAND_HIGH + 1600
+TOP_EDGE  = TOP_ROW0 + 7 * TOP_PITCH + 950
 
 # ---------------------------------------------------------------------------
 # Nets and pattern
 # ---------------------------------------------------------------------------
 OPPOSITE = {"IP": "IN", "IN": "IP", "QP": "QN", "QN": "QP"}
-CROSS = {"IP": "QN", "IN": "QP", "QP": "IP", "QN": "IN"}
+CROSS    = {"IP": "QN", "IN": "QP", "QP": "IP", "QN": "IN"}
 
-TOP_PAIRS = ["SIP", "RIP", "SIN", "RIN"]
+TOP_PAIRS    = ["SIP", "RIP", "SIN", "RIN"]
 BOTTOM_PAIRS = ["W1IP", "DIPA", "DIPB", "SW1IP", "W1IN", "DINA", "DINB", "SW1IN"]
-CHANNEL_NETS = {"P": ["RIP", "SIP", "SQP", "RQP"], "N": ["RIN", "SIN", "SQN", "RQN"]}
-# bottom-plate pins per channel, outer slot first
-CHANNEL_PINS = {3: ["W1IP", "DIPA"], 2: ["DIPB", "SW1IP"],
-                1: ["W1IN", "DINA"], 0: ["DINB", "SW1IN"]}
+
+# trunks of a channel, nearest the axis first
+CHANNEL_NETS = {"P": ["RQP", "SQP", "RIP", "SIP"], "N": ["RQN", "SQN", "RIN", "SIN"]}
+
+# pins of the left half: channel and distance from its first trunk
+PINS = {
+    "SIP":  (3, 6000), "RIP":  (3, 4000), "W1IP": (3, 3000),
+    "DIPA": (3, 2000), "DIPB": (3, 1000), "SW1IP": (3, 0),
+    "SIN":  (2, 6000), "RIN":  (2, 4000), "W1IN": (2, 3000),
+    "DINA": (2, 2000), "DINB": (2, 1000), "SW1IN": (2, 0),
+}
 
 
 def swap(net):
@@ -62,6 +78,7 @@ def is_i(net):
 
 
 def plates(side, branch):
+    """Top-plate and bottom-plate nets of one unit."""
     top = ("S" if branch == "Ci" else "R") + side
     bottom = {"Ci": "W1" + side, "CsA": "D" + side + "A", "CsB": "D" + side + "B",
               "Cd": "SW1" + OPPOSITE[side], "Cc": "SW1" + CROSS[side]}[branch]
@@ -72,18 +89,19 @@ def left_pattern():
     """(column, row) to (side, branch) in the left half, columns counted from the axis.
 
     Every I unit at (c, r) has its Q partner of the same branch at (c, 6 - r),
-    and the mirror half swaps I and Q, so each branch of each side has its
-    centroid on the axis and on the middle row. The middle row pairs the two
-    columns of a channel, swapped between pairs 0 and 3 (P) and 1 and 2 (N).
+    and the right half is the mirror image with I and Q swapped, so every branch
+    of every side has its centroid on the axis and on the middle row. In the
+    middle row the two columns of a channel pair up, swapped between channels
+    0 and 3 (P) and between channels 1 and 2 (N).
     """
     units = {}
     for m in range(4):
         group = "P" if m in (0, 3) else "N"
         i_side, q_side = "I" + group, "Q" + group
         inner, outer = 2 * m, 2 * m + 1
-        first = (i_side, q_side) if m in (0, 1) else (q_side, i_side)
-        units[(inner, 3)] = (first[0], "Ci")
-        units[(outer, 3)] = (first[1], "Ci")
+        middle = (i_side, q_side) if m in (0, 1) else (q_side, i_side)
+        units[(inner, 3)] = (middle[0], "Ci")
+        units[(outer, 3)] = (middle[1], "Ci")
         sampling = "CsA" if m in (0, 1) else "CsB"
         for row, inner_branch, outer_branch in ((0, "Cd", "Cc"), (1, "Cc", "Cd"),
                                                 (2, "Ci", sampling)):
@@ -113,7 +131,7 @@ def track_order(pattern, j, sign):
 
 
 def columns():
-    """Inner edge of every column and left edge of every channel, in u."""
+    """Inner edge of every column and of every channel, in u."""
     u = AXIS_GAP // 2
     col, chan = [], []
     for m in range(4):
@@ -127,19 +145,6 @@ def columns():
     return col, chan
 
 
-def row_y(r):
-    return Y_DUMMY_LOW + (r + 1) * PITCH_Y
-
-
-Y_TOP_PLATE = row_y(ROWS) + PLATE
-BAND_HIGH = Y_TOP_PLATE + 2400
-RISE_VIA = BAND_HIGH + 1000
-ROOF_LOW = RISE_VIA + 800
-TOP_ROW0 = ROOF_LOW + 800
-TOP_PITCH = 1200
-TOP_EDGE = TOP_ROW0 + 7 * TOP_PITCH + 700
-
-
 def top_rows(k):
     """Bus rows (A, B) of top-plate pair k, A above."""
     return TOP_ROW0 + (7 - 2 * k) * TOP_PITCH, TOP_ROW0 + (6 - 2 * k) * TOP_PITCH
@@ -151,7 +156,7 @@ def bottom_rows(k):
 
 
 # ---------------------------------------------------------------------------
-# Half of the array in distance u from the axis
+# One half, in distance u from the axis
 # ---------------------------------------------------------------------------
 class Half:
     def __init__(self, drawing, sign):
@@ -161,11 +166,11 @@ class Half:
     def x(self, u):
         return self.sign * u
 
-    def rect(self, name, u1, y1, u2, y2):
-        return self.d.rect(name, box(self.sign * u1, y1, self.sign * u2, y2))
-
     def box(self, u1, y1, u2, y2):
         return box(self.sign * u1, y1, self.sign * u2, y2)
+
+    def rect(self, name, u1, y1, u2, y2):
+        return self.d.rect(name, self.box(u1, y1, u2, y2))
 
     def stack(self, bottom, top, u, y):
         self.d.stack(bottom, top, self.sign * u, y)
@@ -180,7 +185,7 @@ class Half:
 
 
 # ---------------------------------------------------------------------------
-# Drawing
+# Array
 # ---------------------------------------------------------------------------
 def draw(layout):
     cell = layout.create_cell(CELL)
@@ -189,30 +194,27 @@ def draw(layout):
     col, chan = columns()
     pattern = left_pattern()
     halves = [Half(d, -1), Half(d, 1)]
+    outer_plate = col[8] + PLATE
+    side_wall = outer_plate + 1800
+    u_edge = side_wall + 450
 
-    side_u0 = col[8] + PLATE + 400
-    side_trunk = [side_u0 + 700 + 1400 * (3 - k) for k in range(4)]
-    side_walls = [side_u0 + 1400 * w for w in range(5)]
-    u_edge = side_walls[-1] + 450
-
-    holes5 = db.Region()
-    holes4 = db.Region()
+    holes = db.Region()
     centroid = {}
-    risers = {}           # net -> [(sign, u)]
-    tracks = {}           # net -> [(sign, u)]
+    trunks = {}          # net -> [(sign, u, lowest y)]
+    tracks = {}          # net -> [(sign, u, highest y)]
 
-    # units and their top-plate stubs
     for h in halves:
+        # units, stubs to the channel trunks, vias to the tracks
         trunk_low = {}
         track_top = {}
         for (j, r), (side, branch) in sorted(pattern.items()):
             top, bottom = plates(h.net(side), branch)
-            y = row_y(r)
-            u = col[j]
-            h.d.place(unit, h.x(u + MIM_INSET) if h.sign > 0 else h.x(u + PLATE - MIM_INSET),
-                      y + MIM_INSET)
-            key = (h.net(side), branch)
-            centroid.setdefault(key, []).append((h.x(u + PLATE // 2), y + PLATE // 2))
+            u, y = col[j], row_y(r)
+            mim = u + MIM_INSET if h.sign > 0 else u + PLATE - MIM_INSET
+            d.place(unit, h.x(mim), y + MIM_INSET)
+            centroid.setdefault((h.net(side), branch), []).append(
+                (h.x(u + PLATE // 2), y + PLATE // 2))
+            holes.insert(h.box(u, y, u + PLATE, y + PLATE).enlarged(CLEAR, CLEAR))
 
             m = j // 2
             names = [h.net(n) for n in CHANNEL_NETS["P" if m in (0, 3) else "N"]]
@@ -220,52 +222,44 @@ def draw(layout):
             yc = y + PLATE // 2
             if j % 2 == 0:
                 ys = yc - STUB_SHIFT
-                h.rect("TopMetal1", u + PLATE - 1000, ys - STUB // 2, t + STUB // 2, ys + STUB // 2)
+                h.rect("TopMetal1", u + PLATE - 1000, ys - STUB // 2, t + STUB // 2,
+                       ys + STUB // 2)
             else:
                 ys = yc + STUB_SHIFT
                 h.rect("TopMetal1", t - STUB // 2, ys - STUB // 2, u + 1000, ys + STUB // 2)
             h.stack("Metal4", "TopMetal1", t, ys)
-            holes5.insert(box(h.x(t) - 310 - CLEAR, ys - 310 - CLEAR,
-                              h.x(t) + 310 + CLEAR, ys + 310 + CLEAR))
-            trunk_low[(m, t, top)] = min(trunk_low.get((m, t, top), ys), ys)
+            holes.insert(box(h.x(t) - 310 - CLEAR, ys - 310 - CLEAR,
+                             h.x(t) + 310 + CLEAR, ys + 310 + CLEAR))
+            trunk_low[(t, top)] = min(trunk_low.get((t, top), ys), ys)
 
-            in_column = track_order(pattern, j, h.sign)
-            k = in_column.index(bottom)
-            ut = u + PLATE // 2 + (2 * k - len(in_column) + 1) * TRACK_PITCH // 2
+            order = track_order(pattern, j, h.sign)
+            k = order.index(bottom)
+            ut = u + PLATE // 2 + (2 * k - len(order) + 1) * TRACK_PITCH // 2
             h.cut("Via4", ut, y + 300)
             h.cut("Via4", ut, y + PLATE - 300)
-            track_top[(ut, bottom)] = max(track_top.get((ut, bottom), 0), y + PLATE - 100)
-            holes5.insert(h.box(u, y, u + PLATE, y + PLATE).enlarged(CLEAR, CLEAR))
+            track_top[(ut, bottom)] = max(track_top.get((ut, bottom), 0), y + PLATE - 150)
 
-        # channel trunks, walls and floor
-        for (m, t, net), low in trunk_low.items():
-            h.rect("Metal4", t - WIRE // 2, low - WIRE // 2, t + WIRE // 2, RISE_VIA + WIRE // 2)
-            risers.setdefault(net, []).append((h.sign, t))
-        for m in range(4):
-            first = chan[m] + EDGE - TRUNK_PITCH // 2
-            walls = [first + TRUNK_PITCH * w for w in range(5)]
-            h.rect("Metal3", walls[0] - WALL // 2, BAND_LOW, walls[-1] + WALL // 2,
-                   TOP_ROW0 - 600)
-            for w in walls:
-                h.rect("Metal4", w - WALL // 2, BAND_LOW, w + WALL // 2, ROOF_LOW + 100)
-                h.rect("Metal5", w - WALL // 2, RISE_VIA - 400, w + WALL // 2, TOP_EDGE)
-                h.cut("Via4", w, ROOF_LOW - 500)
-                stitches = [BAND_LOW + 1200, BAND_HIGH - 1200]
-                stitches += [row_y(r) + PLATE + GAP // 2 for r in range(-1, ROWS)]
-                for ys in stitches:
-                    h.cut("Via3", w, ys)
-                    h.cut("Via4", w, ys)
-
-        # bottom-plate tracks
+        for (t, net), low in trunk_low.items():
+            trunks.setdefault(net, []).append((h.sign, t, low))
         for (ut, net), top in track_top.items():
             tracks.setdefault(net, []).append((h.sign, ut, top))
 
-        # dummies, both plates on VSS
+        # channel walls under the sheet
+        for m in range(4):
+            for w in range(5):
+                uw = chan[m] + EDGE + TRUNK_PITCH * w - TRUNK_PITCH // 2
+                h.rect("Metal4", uw - WALL // 2, BAND_LOW + 600, uw + WALL // 2, BAND_HIGH - 600)
+                stitches = [BAND_LOW + 1200, BAND_HIGH - 1200]
+                stitches += [row_y(r) + PLATE + GAP // 2 for r in range(-1, ROWS)]
+                for ys in stitches:
+                    h.cut("Via4", uw, ys)
+
+        # dummy ring, both plates on VSS
         ring = [(j, r) for j in range(9) for r in (-1, ROWS)] + [(8, r) for r in range(ROWS)]
         for j, r in ring:
             u, y = col[j], row_y(r)
-            h.d.place(unit, h.x(u + MIM_INSET) if h.sign > 0 else h.x(u + PLATE - MIM_INSET),
-                      y + MIM_INSET)
+            mim = u + MIM_INSET if h.sign > 0 else u + PLATE - MIM_INSET
+            d.place(unit, h.x(mim), y + MIM_INSET)
             uc, yc = u + PLATE // 2, y + PLATE // 2
             if j == 8:
                 h.rect("TopMetal1", u + PLATE - 1000, yc - STUB // 2, u + PLATE + 2020,
@@ -279,100 +273,80 @@ def draw(layout):
                        y + PLATE + 2020)
                 h.cut("TopVia1", uc, y + PLATE + 1200)
 
-        # side channel of the top-plate nets
-        h.rect("Metal5", col[8] + PLATE - 100, 0, u_edge, TOP_EDGE)
-        h.rect("Metal3", side_walls[0] - WALL // 2, 0, side_walls[-1] + WALL // 2,
-               TOP_ROW0 - 600)
-        for w in side_walls:
-            low = 0 if w == side_walls[-1] else 1400
-            h.rect("Metal4", w - WALL // 2, low, w + WALL // 2, TOP_EDGE)
-            for ys in range(2000, TOP_ROW0 - 1000, 5000):
-                h.cut("Via3", w, ys)
-                h.cut("Via4", w, ys)
-        h.rect("Metal4", side_walls[-1] - WALL // 2, 0, side_walls[-1] + 450, PIN_H)
+        # VSS edge
+        h.rect("Metal5", outer_plate - 100, 0, u_edge, TOP_EDGE)
+        h.rect("Metal4", side_wall - WALL // 2, 0, side_wall + WALL // 2, TOP_EDGE)
+        for ys in range(2000, TOP_EDGE - 1000, 5000):
+            h.cut("Via4", side_wall, ys)
 
-    # centroids of every branch
     for (side, branch), points in centroid.items():
         n = len(points)
-        sx = sum(p[0] for p in points)
-        sy = sum(p[1] for p in points)
-        assert sx == 0 and sy == n * (row_y(3) + PLATE // 2), (side, branch)
+        assert sum(p[0] for p in points) == 0, (side, branch)
+        assert sum(p[1] for p in points) == n * (row_y(3) + PLATE // 2), (side, branch)
 
-    # VSS sheet on Metal5
-    sheet = db.Region(box(-col[8] - PLATE, BAND_LOW, col[8] + PLATE, BAND_HIGH))
-    cell.shapes(kit.layer(layout, "Metal5")).insert(sheet - holes5)
+    sheet = db.Region(box(-outer_plate, BAND_LOW, outer_plate, BAND_HIGH))
+    cell.shapes(kit.layer(layout, "Metal5")).insert(sheet - holes)
 
-    # top-plate buses
     pins = {"VSS": []}
+
+    # top-plate buses above the array
     for k, i_net in enumerate(TOP_PAIRS):
         y_a, y_b = top_rows(k)
-        bus_pair(d, i_net, risers, y_a, y_b, side_trunk[k], holes4)
-        for sign, net in ((-1, i_net), (1, swap(i_net))):
-            x = sign * side_trunk[k]
-            d.stack("Metal3", "Metal4", x, y_a)
-            d.rect("Metal4", box(x - WIRE // 2, 0, x + WIRE // 2, y_a + WIRE // 2))
-            pin = box(x - PIN_W // 2, 0, x + PIN_W // 2, PIN_H)
-            d.pin("Metal4", net, pin)
-            pins[net] = [("Metal4", pin)]
-
-    # risers into the buses
-    for net, places in risers.items():
-        for sign, t in places:
-            x = sign * t
-            k = TOP_PAIRS.index(net if is_i(net) else swap(net))
-            y_a, y_b = top_rows(k)
+        bus_pair(d, i_net, trunks, y_a, y_b, None)
+    for net, places in trunks.items():
+        k = TOP_PAIRS.index(net if is_i(net) else swap(net))
+        y_a, y_b = top_rows(k)
+        for sign, t, low in places:
             y = y_a if is_i(net) == (sign < 0) else y_b
-            d.stack("Metal4", "Metal5", x, RISE_VIA)
-            d.rect("Metal5", box(x - WIRE // 2, RISE_VIA - WIRE // 2, x + WIRE // 2, y + WIRE // 2))
-            d.stack("Metal3", "Metal5", x, y)
-            holes4.insert(box(x - 500, y - 500, x + 500, y + 500))
+            x = sign * t
+            channel, offset = PINS[net if is_i(net) else swap(net)]
+            if is_i(net) == (sign < 0) and t == chan[channel] + EDGE + offset:
+                low = 0
+                pin = box(x - PIN_W // 2, 0, x + PIN_W // 2, PIN_H)
+                d.pin("Metal4", net, pin)
+                pins[net] = [("Metal4", pin)]
+            else:
+                low -= WIRE // 2
+            d.rect("Metal4", box(x - WIRE // 2, low, x + WIRE // 2, y + WIRE // 2))
+            d.stack("Metal3", "Metal4", x, y)
 
-    # roof over the top-plate buses, walls between them
-    roof = db.Region(box(-col[8] - PLATE, ROOF_LOW, col[8] + PLATE, TOP_EDGE))
-    cell.shapes(kit.layer(layout, "Metal4")).insert(roof - holes4)
     for i in range(9):
-        y = TOP_ROW0 + i * TOP_PITCH - 600
+        y = TOP_ROW0 + i * TOP_PITCH - TOP_PITCH // 2
         split = i % 2 == 1 and i < 8
         spans = [(-u_edge, -2000), (2000, u_edge)] if split else [(-u_edge, u_edge)]
         for x1, x2 in spans:
             d.rect("Metal3", box(x1, y - WALL // 2, x2, y + WALL // 2))
-        for j in range(9):
-            for sign in (-1, 1):
-                x = sign * (col[j] + PLATE // 2)
-                d.rect("Via3", box(x - 95, y - 95, x + 95, y + 95))
-        for w in side_walls:
-            for sign in (-1, 1):
-                x = sign * w
-                d.rect("Via3", box(x - 95, y - 95, x + 95, y + 95))
+        for sign in (-1, 1):
+            x = sign * side_wall
+            d.rect("Via3", box(x - 95, y - 95, x + 95, y + 95))
 
-    # bottom-plate buses, tracks and pins
-    pin_u = {}
-    for m, names in CHANNEL_PINS.items():
-        pin_u[names[0]] = chan[m] + CHANNEL // 2 + 1500
-        pin_u[names[1]] = chan[m] + CHANNEL // 2 - 1500
+    # bottom-plate buses below the array
+    places = {n: [(s, u, top) for s, u, top in v] for n, v in tracks.items()}
     for k, i_net in enumerate(BOTTOM_PAIRS):
         y_a, y_b = bottom_rows(k)
-        bus_pair(d, i_net, {n: [(s, u) for s, u, _ in v] for n, v in tracks.items()},
-                 y_a, y_b, pin_u[i_net], None)
+        channel, offset = PINS[i_net]
+        u_pin = chan[channel] + EDGE + offset
+        bus_pair(d, i_net, places, y_a, y_b, u_pin)
         for sign, net in ((-1, i_net), (1, swap(i_net))):
-            x = sign * pin_u[i_net]
+            x = sign * u_pin
             d.stack("Metal3", "Metal4", x, y_a)
             d.rect("Metal4", box(x - WIRE // 2, 0, x + WIRE // 2, y_a + WIRE // 2))
             pin = box(x - PIN_W // 2, 0, x + PIN_W // 2, PIN_H)
             d.pin("Metal4", net, pin)
             pins[net] = [("Metal4", pin)]
-    for net, places in tracks.items():
+    for net, where in tracks.items():
         k = BOTTOM_PAIRS.index(net if is_i(net) else swap(net))
         y_a, y_b = bottom_rows(k)
-        for sign, ut, top in places:
+        for sign, ut, top in where:
             x = sign * ut
             y = y_a if is_i(net) == (sign < 0) else y_b
             d.rect("Metal4", box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, top))
             d.stack("Metal3", "Metal4", x, y)
 
     for sign in (-1, 1):
-        x = sign * side_walls[-1]
-        pin = box(x - WALL // 2, 0, x + 450, PIN_H) if sign > 0 else box(x - 450, 0, x + WALL // 2, PIN_H)
+        x = sign * side_wall
+        outward = box(x, 0, x + sign * 450, PIN_H)
+        pin = outward + box(x - WALL // 2, 0, x + WALL // 2, PIN_H)
         d.pin("Metal4", "VSS", pin)
         pins["VSS"].append(("Metal4", pin))
 
@@ -384,36 +358,32 @@ def draw(layout):
     return cell, pins
 
 
-def bus_pair(d, i_net, places, y_a, y_b, exit_u, holes4):
-    """Buses of an I net and its Q mirror, crossing once at the axis.
+def bus_pair(d, i_net, places, y_a, y_b, exit_u):
+    """Buses of an I net and its Q mirror on Metal3, crossing once at the axis.
 
-    The I net takes row A in the left half and row B in the right half, the Q
-    net the other way round. At the axis the I net jogs on Metal3 and the Q net
-    passes over it on Metal5, which is the only part that is not mirrored.
+    The I net takes row A in the left half and row B in the right half, its Q
+    mirror the other way round. At the axis the I net jogs on Metal3 and the Q
+    net passes over it on Metal5, the only part of the two that is not mirrored.
     """
     q_net = swap(i_net)
-    i_left = [u for s, u in places.get(i_net, []) if s < 0]
-    i_right = [u for s, u in places.get(i_net, []) if s > 0]
-    q_left = [u for s, u in places.get(q_net, []) if s < 0]
-    q_right = [u for s, u in places.get(q_net, []) if s > 0]
+    extra = [exit_u] if exit_u is not None else []
+    i_left = [p[1] for p in places[i_net] if p[0] < 0] + extra
+    i_right = [p[1] for p in places[i_net] if p[0] > 0]
+    q_left = [p[1] for p in places[q_net] if p[0] < 0]
+    q_right = [p[1] for p in places[q_net] if p[0] > 0] + extra
     h = WIRE // 2
-    far = max(i_left + [exit_u])
-    far_q = max(q_right + [exit_u])
     a, b = JOG_NEAR, JOG_FAR
 
-    d.rect("Metal3", box(-far - h, y_a - h, -a + h, y_a + h))
+    d.rect("Metal3", box(-max(i_left) - h, y_a - h, -a + h, y_a + h))
     d.rect("Metal3", box(-a - h, y_b - h, -a + h, y_a + h))
     d.rect("Metal3", box(-a - h, y_b - h, max(i_right) + h, y_b + h))
 
-    d.rect("Metal3", box(a - h, y_a - h, far_q + h, y_a + h))
+    d.rect("Metal3", box(a - h, y_a - h, max(q_right) + h, y_a + h))
     d.stack("Metal3", "Metal5", a, y_a)
     d.rect("Metal5", box(a - h, y_b - h, a + h, y_a + h))
     d.rect("Metal5", box(-b - h, y_b - h, a + h, y_b + h))
     d.stack("Metal3", "Metal5", -b, y_b)
     d.rect("Metal3", box(-max(q_left) - h, y_b - h, -b + h, y_b + h))
-    if holes4 is not None:
-        for x, y in ((a, y_a), (-b, y_b)):
-            holes4.insert(box(x - h - 300, y - h - 300, x + h + 300, y + h + 300))
 
 
 def main():
@@ -425,7 +395,7 @@ def main():
     layout.write("build/layout/caps.gds", options)
     bbox = cell.bbox()
     print(f"{CELL}: {bbox.width() / 1000:.2f} x {bbox.height() / 1000:.2f} um")
-    for net in sorted(pins):
+    for net in sorted(pins, key=lambda n: pins[n][0][1].left):
         for metal, b in pins[net]:
             print(f"{net:6s} {metal:7s} {b}")
 
