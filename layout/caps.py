@@ -244,8 +244,11 @@ def draw(layout):
         for (ut, net), top in track_top.items():
             tracks.setdefault(net, []).append((h.sign, ut, top))
 
-        # channel walls under the sheet
+        # channel walls under the sheet, which opens over the trunks
         for m in range(4):
+            for w in range(4):
+                ut = chan[m] + EDGE + TRUNK_PITCH * w
+                holes.insert(h.box(ut - 800, row_y(-1), ut + 800, row_y(ROWS) + PLATE))
             for w in range(5):
                 uw = chan[m] + EDGE + TRUNK_PITCH * w - TRUNK_PITCH // 2
                 h.rect("Metal4", uw - WALL // 2, BAND_LOW + 600, uw + WALL // 2, BAND_HIGH - 600)
