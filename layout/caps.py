@@ -25,7 +25,7 @@ EDGE         = 1880    # keeps a far stub's pad 1.64 um from the other plate
 CHANNEL      = 2 * EDGE + 3 * TRUNK_PITCH
 STUB         = 1640
 STUB_SHIFT   = 1640
-TRACK_PITCH  = 1000
+TRACK_PITCH  = 1200
 WIRE         = 300
 WALL         = 300
 PIN_W        = 600
@@ -103,7 +103,7 @@ def left_pattern():
         units[(inner, 3)] = (middle[0], "Ci")
         units[(outer, 3)] = (middle[1], "Ci")
         sampling = "CsA" if m in (0, 1) else "CsB"
-        for row, inner_branch, outer_branch in ((0, "Cd", "Cc"), (1, "Cc", "Cd"),
+        for row, inner_branch, outer_branch in ((0, "Cd", "Cc"), (1, "Cd", "Cc"),
                                                 (2, "Ci", sampling)):
             units[(inner, row)] = (i_side, inner_branch)
             units[(inner, 6 - row)] = (q_side, inner_branch)
