@@ -219,6 +219,8 @@ def draw(layout):
             m = j // 2
             names = [h.net(n) for n in CHANNEL_NETS["P" if m in (0, 3) else "N"]]
             t = chan[m] + EDGE + TRUNK_PITCH * names.index(top)
+            # The inner column's stub runs below the plate centre and the outer
+            # column's above it, so the two stubs of a row cross the channel apart.
             yc = y + PLATE // 2
             if j % 2 == 0:
                 ys = yc - STUB_SHIFT
@@ -244,7 +246,8 @@ def draw(layout):
         for (ut, net), top in track_top.items():
             tracks.setdefault(net, []).append((h.sign, ut, top))
 
-        # channel walls under the sheet, which opens over the trunks
+        # Channel walls. The sheet opens over the trunks, which keeps a third
+        # of their capacitance off the summing nodes.
         for m in range(4):
             for w in range(4):
                 ut = chan[m] + EDGE + TRUNK_PITCH * w
@@ -324,12 +327,11 @@ def draw(layout):
             d.rect("Via3", box(x - 95, y - 95, x + 95, y + 95))
 
     # bottom-plate buses below the array
-    places = {n: [(s, u, top) for s, u, top in v] for n, v in tracks.items()}
     for k, i_net in enumerate(BOTTOM_PAIRS):
         y_a, y_b = bottom_rows(k)
         channel, offset = PINS[i_net]
         u_pin = chan[channel] + EDGE + offset
-        bus_pair(d, i_net, places, y_a, y_b, u_pin)
+        bus_pair(d, i_net, tracks, y_a, y_b, u_pin)
         for sign, net in ((-1, i_net), (1, swap(i_net))):
             x = sign * u_pin
             d.stack("Metal3", "Metal4", x, y_a)
