@@ -62,11 +62,13 @@ CHANNEL_NETS = {"P": ["RQP", "SQP", "RIP", "SIP"], "N": ["RQN", "SQN", "RIN", "S
 
 # pins of the left half: channel and distance from its first trunk
 PINS = {
-    "SIP":  (3, 6000), "RIP":  (3, 4000), "W1IP": (3, 3000),
-    "DIPA": (3, 2000), "DIPB": (3, 1000), "SW1IP": (3, 0),
-    "SIN":  (2, 6000), "RIN":  (2, 4000), "W1IN": (2, 3000),
-    "DINA": (2, 2000), "DINB": (2, 1000), "SW1IN": (2, 0),
+    "SIP":  (3, 6000), "RIP":  (3, 4000), "W1IP": (3, 2000),
+    "DIPA": (3, 1000), "DIPB": (3, 0),    "SW1IP": (3, -1000),
+    "SIN":  (2, 6000), "RIN":  (2, 4000), "W1IN": (2, 2000),
+    "DINA": (2, 1000), "DINB": (2, 0),    "SW1IN": (2, -1000),
 }
+# VSS walls beside the top-plate exits, down to the bottom edge
+EXIT_WALLS = [3000, 5000, 7000]
 
 
 def swap(net):
@@ -252,9 +254,13 @@ def draw(layout):
             for w in range(4):
                 ut = chan[m] + EDGE + TRUNK_PITCH * w
                 holes.insert(h.box(ut - 800, row_y(-1), ut + 800, row_y(ROWS) + PLATE))
+            exits = {PINS[n][0] for n in TOP_PAIRS}
             for w in range(5):
                 uw = chan[m] + EDGE + TRUNK_PITCH * w - TRUNK_PITCH // 2
-                h.rect("Metal4", uw - WALL // 2, BAND_LOW + 600, uw + WALL // 2, BAND_HIGH - 600)
+                low = BAND_LOW + 600
+                if m in exits and uw - chan[m] - EDGE in EXIT_WALLS:
+                    low = 0
+                h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, BAND_HIGH - 600)
                 stitches = [BAND_LOW + 1200, BAND_HIGH - 1200]
                 stitches += [row_y(r) + PLATE + GAP // 2 for r in range(-1, ROWS)]
                 for ys in stitches:
