@@ -17,7 +17,7 @@ PLATE        = 6200    # Metal5 bottom plate of a 5u x 5u unit
 MIM_INSET    = 600
 GAP          = 1600    # plate to plate, between rows and column pairs
 AXIS_GAP     = 3600
-CLEAR        = 600     # VSS sheet to any other net
+CLEAR        = 600     # VSS sheet to other nets, the wide-metal space of M5.f
 PITCH_Y      = PLATE + GAP
 ROWS         = 7
 TRUNK_PITCH  = 2000
@@ -135,16 +135,16 @@ def track_order(pattern, j, sign):
 def columns():
     """Inner edge of every column and of every channel, in u."""
     u = AXIS_GAP // 2
-    col, chan = [], []
+    column, channel = [], []
     for m in range(4):
-        col.append(u)
+        column.append(u)
         u += PLATE
-        chan.append(u)
+        channel.append(u)
         u += CHANNEL
-        col.append(u)
+        column.append(u)
         u += PLATE + GAP
-    col.append(u)
-    return col, chan
+    column.append(u)
+    return column, channel
 
 
 def top_rows(k):
@@ -193,10 +193,10 @@ def draw(layout):
     cell = layout.create_cell(CELL)
     d = kit.Drawing(layout, cell)
     unit = layout.create_cell("cmim", "SG13_dev", {"w": "5u", "l": "5u"})
-    col, chan = columns()
+    column, channel = columns()
     pattern = left_pattern()
     halves = [Half(d, -1), Half(d, 1)]
-    outer_plate = col[8] + PLATE
+    outer_plate = column[8] + PLATE
     side_wall = outer_plate + 1800
     u_edge = side_wall + 450
 
@@ -211,7 +211,7 @@ def draw(layout):
         track_top = {}
         for (j, r), (side, branch) in sorted(pattern.items()):
             top, bottom = plates(h.net(side), branch)
-            u, y = col[j], row_y(r)
+            u, y = column[j], row_y(r)
             mim = u + MIM_INSET if h.sign > 0 else u + PLATE - MIM_INSET
             d.place(unit, h.x(mim), y + MIM_INSET)
             centroid.setdefault((h.net(side), branch), []).append(
@@ -220,7 +220,7 @@ def draw(layout):
 
             m = j // 2
             names = [h.net(n) for n in CHANNEL_NETS["P" if m in (0, 3) else "N"]]
-            t = chan[m] + EDGE + TRUNK_PITCH * names.index(top)
+            t = channel[m] + EDGE + TRUNK_PITCH * names.index(top)
             # The inner column's stub runs below the plate centre and the outer
             # column's above it, so the two stubs of a row cross the channel apart.
             yc = y + PLATE // 2
@@ -252,13 +252,13 @@ def draw(layout):
         # of their capacitance off the summing nodes.
         for m in range(4):
             for w in range(4):
-                ut = chan[m] + EDGE + TRUNK_PITCH * w
+                ut = channel[m] + EDGE + TRUNK_PITCH * w
                 holes.insert(h.box(ut - 800, row_y(-1), ut + 800, row_y(ROWS) + PLATE))
             exits = {PINS[n][0] for n in TOP_PAIRS}
             for w in range(5):
-                uw = chan[m] + EDGE + TRUNK_PITCH * w - TRUNK_PITCH // 2
+                uw = channel[m] + EDGE + TRUNK_PITCH * w - TRUNK_PITCH // 2
                 low = BAND_LOW + 600
-                if m in exits and uw - chan[m] - EDGE in EXIT_WALLS:
+                if m in exits and uw - channel[m] - EDGE in EXIT_WALLS:
                     low = 0
                 h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, BAND_HIGH - 600)
                 stitches = [BAND_LOW + 1200, BAND_HIGH - 1200]
@@ -269,7 +269,7 @@ def draw(layout):
         # dummy ring, both plates on VSS
         ring = [(j, r) for j in range(9) for r in (-1, ROWS)] + [(8, r) for r in range(ROWS)]
         for j, r in ring:
-            u, y = col[j], row_y(r)
+            u, y = column[j], row_y(r)
             mim = u + MIM_INSET if h.sign > 0 else u + PLATE - MIM_INSET
             d.place(unit, h.x(mim), y + MIM_INSET)
             uc, yc = u + PLATE // 2, y + PLATE // 2
@@ -311,8 +311,8 @@ def draw(layout):
         for sign, t, low in places:
             y = y_a if is_i(net) == (sign < 0) else y_b
             x = sign * t
-            channel, offset = PINS[net if is_i(net) else swap(net)]
-            if is_i(net) == (sign < 0) and t == chan[channel] + EDGE + offset:
+            pin_channel, offset = PINS[net if is_i(net) else swap(net)]
+            if is_i(net) == (sign < 0) and t == channel[pin_channel] + EDGE + offset:
                 low = 0
                 pin = box(x - PIN_W // 2, 0, x + PIN_W // 2, PIN_H)
                 d.pin("Metal4", net, pin)
@@ -335,8 +335,8 @@ def draw(layout):
     # bottom-plate buses below the array
     for k, i_net in enumerate(BOTTOM_PAIRS):
         y_a, y_b = bottom_rows(k)
-        channel, offset = PINS[i_net]
-        u_pin = chan[channel] + EDGE + offset
+        pin_channel, offset = PINS[i_net]
+        u_pin = channel[pin_channel] + EDGE + offset
         bus_pair(d, i_net, tracks, y_a, y_b, u_pin)
         for sign, net in ((-1, i_net), (1, swap(i_net))):
             x = sign * u_pin
