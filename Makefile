@@ -9,7 +9,9 @@ XCORNER := ss_cold_high,ff_hot_low,sf_low,fs_low,ss_bcs,ff_wcs
 JOBS    ?= 8
 DEMO    := build/signoff/osaquad.sim.mod/spec/mod/tt
 
-.PHONY: setup demo test meas signoff pending crossed lock clean
+LAYOUT  := build/layout
+
+.PHONY: setup demo test meas layout signoff pending crossed lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
@@ -20,14 +22,24 @@ demo: setup
 	$(PYTHON) -m meas.plot $(DEMO) doc/spectrum.png --label "mod bench, typical, schematic"
 
 # Everything that CI runs
-test: setup meas signoff
+test: setup meas layout signoff
+
+# Drawn first complex integrator, its pieces, and its extracted netlist with
+# the gate fingers of each transistor joined
+layout:
+	$(PYTHON) layout/cint1.py $(LAYOUT)
+	$(SIGNOFF) extract signoff/cint1.toml cint1
+	$(PYTHON) layout/merge.py build/extracted/cint1.spice $(LAYOUT)/cint1.spice
 
 meas:
 	$(PYTHON) -m pytest -q tests
 
 # The open items are printed whatever the verdict
 signoff:
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; \
+	$(SIGNOFF) run signoff/cint1.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -54,12 +54,6 @@ XMSIP    RIP P2 SIP VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6
 XBXIP    VDDA VSS P1D P1DB XIP GXIP bootsw
 XNAIP    XIP GXIP DIPA VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 2 units; 350 Ohm at ss, -20 C
 XNBIP    XIP GXIP DIPB VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* wire loads
-XWSIP    SIP VSS cparasitic c=4f
-XWRIP    RIP VSS cparasitic c=10f
-XWOIP    W1IP VSS cparasitic c=15f
-XWAIP    DIPA VSS cparasitic c=3f
-XWBIP    DIPB VSS cparasitic c=3f
 
 * ---------------------------------------------------------------------------
 * IN side
@@ -103,12 +97,6 @@ XMSIN    RIN P2 SIN VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6
 XBXIN    VDDA VSS P1D P1DB XIN GXIN bootsw
 XNAIN    XIN GXIN DINA VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 2 units; 350 Ohm at ss, -20 C
 XNBIN    XIN GXIN DINB VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* wire loads
-XWSIN    SIN VSS cparasitic c=4f
-XWRIN    RIN VSS cparasitic c=10f
-XWOIN    W1IN VSS cparasitic c=15f
-XWAIN    DINA VSS cparasitic c=3f
-XWBIN    DINB VSS cparasitic c=3f
 
 * ---------------------------------------------------------------------------
 * QP side
@@ -152,12 +140,6 @@ XMSQP    RQP P2 SQP VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6
 XBXQP    VDDA VSS P1D P1DB XQP GXQP bootsw
 XNAQP    XQP GXQP DQPA VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 2 units; 350 Ohm at ss, -20 C
 XNBQP    XQP GXQP DQPB VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* wire loads
-XWSQP    SQP VSS cparasitic c=4f
-XWRQP    RQP VSS cparasitic c=10f
-XWOQP    W1QP VSS cparasitic c=15f
-XWAQP    DQPA VSS cparasitic c=3f
-XWBQP    DQPB VSS cparasitic c=3f
 
 * ---------------------------------------------------------------------------
 * QN side
@@ -201,12 +183,6 @@ XMSQN    RQN P2 SQN VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6
 XBXQN    VDDA VSS P1D P1DB XQN GXQN bootsw
 XNAQN    XQN GXQN DQNA VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 2 units; 350 Ohm at ss, -20 C
 XNBQN    XQN GXQN DQNB VSS sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* wire loads
-XWSQN    SQN VSS cparasitic c=4f
-XWRQN    RQN VSS cparasitic c=10f
-XWOQN    W1QN VSS cparasitic c=15f
-XWAQN    DQNA VSS cparasitic c=3f
-XWBQN    DQNB VSS cparasitic c=3f
 
 * ---------------------------------------------------------------------------
 * Output sampling for the self, cross and next-stage branches
@@ -227,9 +203,5 @@ XNVW1IP  SW1IP P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u p
 XNVW1IN  SW1IN P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XNVW1QP  SW1QP P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XNVW1QN  SW1QN P2DV VCM VSS sg13_lv_nmos w=6u l=0.13u ad=1.8p as=1.8p pd=12.6u ps=12.6u
-XWSW1IP  SW1IP VSS cparasitic c=20f
-XWSW1IN  SW1IN VSS cparasitic c=20f
-XWSW1QP  SW1QP VSS cparasitic c=20f
-XWSW1QN  SW1QN VSS cparasitic c=20f
 
 .ends cint1

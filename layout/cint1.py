@@ -1,0 +1,316 @@
+# ---------------------------------------------------------------------------
+# cint1.py  floorplan and wiring of the first complex integrator
+# ---------------------------------------------------------------------------
+"""Places the capacitor array, the four switch groups with the shared VCM
+bootstrap, and the two OTAs, and wires them in three horizontal channels.
+
+    $PYTHON_EXE layout/cint1.py build/layout
+
+writes cint1.gds and, for the checks of each piece alone, ota.gds,
+bootsw.gds and bootvcm.gds.
+"""
+import itertools
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import kit  # noqa: E402
+import ota  # noqa: E402
+import boot  # noqa: E402
+import caps  # noqa: E402
+
+db = kit.db
+
+# ---------------------------------------------------------------------------
+# Rules of the wiring
+# ---------------------------------------------------------------------------
+SIGNAL = 400          # track and stub width
+PITCH = 1000          # track pitch
+RAIL = 2000           # supply track width
+MARGIN = 1500         # between a row's edge and the first track
+STUB_SPACE = 700      # least distance between two stubs' centres
+
+SUPPLIES = ("VDDA", "VSS")
+# top-plate nets, shielded by VSS tracks on both sides
+SHIELDED = ("SIP", "SIN", "SQP", "SQN", "RIP", "RIN", "RQP", "RQN")
+
+
+class Placed:
+    """A piece placed in cint1, with its pins moved into cint1's frame."""
+
+    def __init__(self, drawing, piece, x, y, mirror=False, rename=None):
+        cell, pins = piece
+        trans = db.Trans(db.Trans.M90, x, y) if mirror else db.Trans(0, False, x, y)
+        drawing.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+        self.bbox = cell.bbox().transformed(trans)
+        rename = rename or {}
+        self.pins = {}
+        for name, shapes in pins.items():
+            net = rename.get(name, name)
+            self.pins.setdefault(net, []).extend((m, b.transformed(trans)) for m, b in shapes)
+
+    def pin(self, net, edge):
+        """The pin box of net on the top or bottom edge."""
+        shapes = [(m, b) for m, b in self.pins.get(net, []) if m in ("Metal3", "Metal4")]
+        if not shapes:
+            raise KeyError(f"no Metal3 or Metal4 pin {net}")
+        if edge == "top":
+            return max(shapes, key=lambda s: s[1].top)
+        return min(shapes, key=lambda s: s[1].bottom)
+
+
+class Channel:
+    """Horizontal Metal3 tracks between a lower and an upper row of pieces.
+
+    Each net takes one track and every pin reaches it by a Metal4 stub. The
+    nets of one group may take their tracks in any order, and the first order
+    in which no two stubs meet is drawn.
+    """
+
+    def __init__(self, drawing, bottom, top):
+        self.drawing = drawing
+        self.bottom = bottom
+        self.top = top
+        self.nets = []
+        self.tracks = {}
+        self.every = []
+
+    def add(self, net, pins, width=SIGNAL, extend=(), group=None):
+        self.nets.append({"net": net, "pins": pins, "width": width, "extend": extend, "group": group})
+
+    def centres(self, order):
+        y = self.bottom + MARGIN
+        found = []
+        for item in order:
+            step = max(PITCH, item["width"] + PITCH - SIGNAL)
+            centre = y + step // 2
+            found.append(centre - centre % 5)
+            y += step
+        if y + MARGIN > self.top:
+            raise ValueError(f"channel holds {y + MARGIN - self.bottom} nm, has {self.top - self.bottom}")
+        return found
+
+    @staticmethod
+    def clashes(order, centres):
+        stubs = []
+        for item, centre in zip(order, centres):
+            for metal, pin in item["pins"]:
+                y = pin.center().y
+                stubs.append((item["net"], pin.center().x, min(y, centre), max(y, centre)))
+        found = []
+        for i, (net, x, low, high) in enumerate(stubs):
+            for other, ox, olow, ohigh in stubs[i + 1:]:
+                if other != net and abs(ox - x) < STUB_SPACE and min(high, ohigh) > max(low, olow) - STUB_SPACE:
+                    found.append((net, other, x))
+        return found
+
+    def arrange(self):
+        order = list(self.nets)
+        groups = []
+        for item in order:
+            if item["group"] is not None and item["group"] not in groups:
+                groups.append(item["group"])
+        for group in groups:
+            slots = [i for i, item in enumerate(order) if item["group"] == group]
+            members = [order[i] for i in slots]
+            names = {m["net"] for m in members}
+            for trial in itertools.permutations(members):
+                for slot, item in zip(slots, trial):
+                    order[slot] = item
+                clash = [c for c in self.clashes(order, self.centres(order)) if c[0] in names or c[1] in names]
+                if not clash:
+                    break
+            else:
+                raise ValueError(f"no order of {sorted(names)} keeps their stubs apart: {clash[:3]}")
+        clash = self.clashes(order, self.centres(order))
+        if clash:
+            raise ValueError(f"stubs meet: {clash[:3]}")
+        return order
+
+    def draw(self):
+        d = self.drawing
+        order = self.arrange()
+        for item, centre in zip(order, self.centres(order)):
+            net, width = item["net"], item["width"]
+            xs = [b.center().x for m, b in item["pins"]] + list(item["extend"])
+            left, right = min(xs) - SIGNAL, max(xs) + SIGNAL
+            track = d.rect("Metal3", kit.box(left, centre - width // 2, right, centre + width // 2))
+            self.tracks[net] = track
+            self.every.append((net, track))
+            for pin in item["pins"]:
+                self.stub(pin, centre)
+
+    def stub(self, pin, centre):
+        d = self.drawing
+        metal, pin = pin
+        x = pin.center().x
+        x -= x % 5
+        y = pin.center().y
+        h = SIGNAL // 2
+        d.rect("Metal4", kit.box(x - h, min(y, centre) - h, x + h, max(y, centre) + h))
+        d.via("Metal3", "Metal4", kit.box(x - h, centre - h, x + h, centre + h))
+        if metal == "Metal3":
+            d.via("Metal3", "Metal4", kit.box(x - h, y - h, x + h, y + h))
+
+
+def spine(drawing, net, x, tracks, width=SIGNAL):
+    """Vertical Metal4 joining the tracks of one net in several channels."""
+    h = width // 2
+    ys = [t.center().y for t in tracks]
+    drawing.rect("Metal4", kit.box(x - h, min(ys) - h, x + h, max(ys) + h))
+    for t in tracks:
+        half = min(h, t.height() // 2)
+        drawing.via("Metal3", "Metal4", kit.box(x - h, t.center().y - half, x + h, t.center().y + half))
+
+
+def cint1(layout):
+    top = layout.create_cell("cint1")
+    d = kit.Drawing(layout, top)
+    ota_cell = ota.draw(layout)
+    side_cell = boot.draw_cint1_side(layout)
+    vcm_cell = boot.draw_bootvcm(layout)
+    caps_cell = caps.draw(layout)
+
+    # ---------------------------------------------------------------------------
+    # Floorplan: OTAs at the bottom, switch groups above, capacitors on top
+    # ---------------------------------------------------------------------------
+    def size(piece):
+        b = piece[0].bbox()
+        return b.width(), b.height(), b
+
+    wo, ho, bo = size(ota_cell)
+    ws, hs, bs = size(side_cell)
+    wv, hv, bv = size(vcm_cell)
+    wc, hc, bc = size(caps_cell)
+    gap = 4000
+
+    sides = [("IP", "I"), ("IN", "I"), ("QN", "Q"), ("QP", "Q")]
+    ch3_nets = ["VSS", "VDDA", "VCM", "VBP", "VBPC", "VBNC", "VBN", "P1", "P1B", "P2", "P2B"]
+    ch2_globals = ["VSS", "VDDA", "VCM", "VCMI", "P2DV", "P1", "P1D", "P1DB", "P2", "P2D", "P2DB"]
+    ch1_order = []
+    for name, _ in sides:
+        ch1_order += ["VSS", "R" + name, "VSS", "S" + name, "VSS",
+                      "D%sA" % name, "D%sB" % name, "W1" + name, "SW1" + name]
+    ch1_order += ["P2DV"]
+
+    def height(count, rails):
+        return 2 * MARGIN + count * PITCH + rails * (RAIL - SIGNAL)
+
+    h3 = height(len(ch3_nets), 2)
+    h2 = height(len(ch2_globals) + 4 + 8, 2)
+    h1 = height(len(ch1_order), 0)
+    y_ota = h3
+    y_side = y_ota + ho + h2
+    y_caps = y_side + max(hs, hv) + h1
+
+    # ---------------------------------------------------------------------------
+    # Pieces
+    # ---------------------------------------------------------------------------
+    def at(piece, x_left, y_bottom, mirror=False, rename=None):
+        b = piece[0].bbox()
+        if mirror:
+            return Placed(d, piece, x_left + b.right, y_bottom - b.bottom, True, rename)
+        return Placed(d, piece, x_left - b.left, y_bottom - b.bottom, False, rename)
+
+    otas = {
+        "I": at(ota_cell, -gap // 2 - wo, y_ota, False,
+                {"INP": "SIN", "INN": "SIP", "OUTP": "W1IP", "OUTN": "W1IN"}),
+        "Q": at(ota_cell, gap // 2, y_ota, True,
+                {"INP": "SQN", "INN": "SQP", "OUTP": "W1QP", "OUTN": "W1QN"}),
+    }
+    vcm = at(vcm_cell, -wv // 2, y_side, False, {"CK": "P2D", "CKB": "P2DB", "PHASE": "P2DV"})
+    placed_sides = {}
+    x_positions = {"IN": -wv // 2 - gap - ws, "IP": -wv // 2 - 2 * gap - 2 * ws,
+                   "QN": wv // 2 + gap, "QP": wv // 2 + 2 * gap + ws}
+    for name, _ in sides:
+        rename = {"X": "X" + name, "DA": "D%sA" % name, "DB": "D%sB" % name, "R": "R" + name,
+                  "S": "S" + name, "W1": "W1" + name, "SW1": "SW1" + name}
+        placed_sides[name] = at(side_cell, x_positions[name], y_side, name.startswith("Q"), rename)
+    array = at(caps_cell, -wc // 2, y_caps)
+
+    left = min(p.bbox.left for p in [*otas.values(), *placed_sides.values(), vcm, array]) - 3 * gap
+    right = max(p.bbox.right for p in [*otas.values(), *placed_sides.values(), vcm, array]) + 3 * gap
+    spines = {"VSS": left + 1500, "VDDA": left + 4500, "VCM": left + 6500, "P1": left + 7500,
+              "P2": left + 8500, "P2DV": left + 9500}
+
+    # ---------------------------------------------------------------------------
+    # Channel 1: capacitors to switch groups
+    # ---------------------------------------------------------------------------
+    ch1 = Channel(d, y_side + max(hs, hv), y_caps)
+    for net in ch1_order:
+        if net == "VSS":
+            pins = [] if ch1.nets else [array.pin("VSS", "bottom")]
+            ch1.add(net, pins, extend=(spines["VSS"], right))
+        elif net == "P2DV":
+            ch1.add(net, [vcm.pin("P2DV", "top")], extend=(spines["P2DV"],))
+        else:
+            side = next(s for s, _ in sides if net.endswith(s) or net[1:3] == s)
+            group = None if net[0] in "RS" else side
+            ch1.add(net, [array.pin(net, "bottom"), placed_sides[side].pin(net, "top")], group=group)
+    ch1.draw()
+
+    # ---------------------------------------------------------------------------
+    # Channel 2: switch groups to OTAs, and the groups' own lines
+    # ---------------------------------------------------------------------------
+    ch2 = Channel(d, y_ota + ho, y_side)
+    for name, path in sides:
+        ch2.add("S" + name, [placed_sides[name].pin("S" + name, "bottom"), otas[path].pin("S" + name, "top")],
+                group=path)
+        ch2.add("W1" + name, [placed_sides[name].pin("W1" + name, "bottom"), otas[path].pin("W1" + name, "top")],
+                group=path)
+    for name, path in sides:
+        ch2.add("X" + name, [placed_sides[name].pin("X" + name, "bottom")], extend=(left if path == "I" else right,))
+    for net in ch2_globals:
+        pins = [placed_sides[s].pin(net, "bottom") for s, _ in sides if net in placed_sides[s].pins]
+        if net in vcm.pins and net != "P2DV":
+            pins.append(vcm.pin(net, "bottom"))
+        width = RAIL if net in SUPPLIES else SIGNAL
+        extend = (spines[net],) if net in spines else (left,)
+        ch2.add(net, pins, width, extend)
+    ch2.draw()
+
+    # ---------------------------------------------------------------------------
+    # Channel 3: OTA lines, where the ports of cint1 are labelled
+    # ---------------------------------------------------------------------------
+    ch3 = Channel(d, 0, y_ota)
+    for net in ch3_nets:
+        pins = [otas[p].pin(net, "bottom") for p in "IQ"]
+        width = RAIL if net in SUPPLIES else SIGNAL
+        ch3.add(net, pins, width, (spines.get(net, left), right))
+    ch3.draw()
+
+    # ---------------------------------------------------------------------------
+    # Spines and port labels
+    # ---------------------------------------------------------------------------
+    for net, x in spines.items():
+        tracks = [t for c in (ch1, ch2, ch3) for n, t in c.every if n == net]
+        spine(d, net, x, tracks, RAIL if net in SUPPLIES else SIGNAL)
+
+    ports = ["VDDA", "VSS", "VCM", "VCMI", "VBP", "VBPC", "VBNC", "VBN", "P1", "P1B", "P1D", "P1DB",
+             "P2", "P2B", "P2D", "P2DB", "XIP", "XIN", "XQP", "XQN", "DIPA", "DIPB", "DINA", "DINB",
+             "DQPA", "DQPB", "DQNA", "DQNB", "W1IP", "W1IN", "W1QP", "W1QN", "SW1IP", "SW1IN", "SW1QP", "SW1QN"]
+    for net in ports:
+        track = next(c.tracks[net] for c in (ch3, ch2, ch1) if net in c.tracks)
+        d.label("Metal3", net, track.left + SIGNAL, track.center().y)
+    return top
+
+
+def write(layout, cell, path):
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.add_cell(cell.cell_index())
+    layout.write(path, options)
+
+
+def main(folder):
+    os.makedirs(folder, exist_ok=True)
+    layout = kit.new_layout()
+    write(layout, cint1(layout), os.path.join(folder, "cint1.gds"))
+    for name, draw in (("ota", ota.draw), ("bootsw", boot.draw_bootsw), ("bootvcm", boot.draw_bootvcm)):
+        alone = kit.new_layout()
+        write(alone, draw(alone)[0], os.path.join(folder, name + ".gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
