@@ -29,7 +29,7 @@ test: setup meas layout signoff
 layout:
 	$(PYTHON) layout/cint1.py $(LAYOUT)
 	$(SIGNOFF) extract signoff/cint1.toml cint1
-	$(PYTHON) layout/merge.py build/extracted/cint1.spice $(LAYOUT)/cint1.spice
+	$(PYTHON) layout/merge.py build/extracted/cint1.spice $(LAYOUT)/cint1.spice $(LAYOUT)/cint1.wells
 
 meas:
 	$(PYTHON) -m pytest -q tests

@@ -256,6 +256,11 @@ BOOTVCM = {"cap": 22, "mnb": 6, "mpc": 2, "mpu": 2, "mpt": 8, "mni": 2,
            "mnh": 0.15, "mnk": 1, "mns": 2, "mnd": 4}
 
 
+# drawn isolbox of each bootstrap, l and w in um, for the well junction that
+# extraction leaves out
+WELLS = {}
+
+
 def draw_boot(layout, name, size, inp, out):
     """One bootstrap: the NMOS row below, the PMOS row above, the cap over both.
 
@@ -281,6 +286,7 @@ def draw_boot(layout, name, size, inp, out):
     deepest = min([m.active.bottom for m in low.devices[1:]] + [-TAP])
     inner = box(well_left, snap(deepest - WELL_MARGIN), snap(low.x + 405), WELL_MARGIN)
     ring = 1050
+    WELLS[name] = ((inner.width() + 2 * ring) / 1000, (inner.height() + 2 * ring) / 1000)
     iso = kit.pcell(layout, "isolbox", {
         "l": um(inner.width() + 2 * ring), "w": um(inner.height() + 2 * ring),
         "cont_ring": "U"})

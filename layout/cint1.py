@@ -307,6 +307,14 @@ def main(folder):
     os.makedirs(folder, exist_ok=True)
     layout = kit.new_layout()
     write(layout, cint1(layout), os.path.join(folder, "cint1.gds"))
+
+    # isolated wells by the schematic's bootstrap instances, for layout/merge.py
+    with open(os.path.join(folder, "cint1.wells"), "w") as handle:
+        handle.write("# written by layout/cint1.py: well net, isolbox l and w in um\n")
+        for side in ("IP", "IN", "QP", "QN"):
+            for instance in ("xbx", "xbw1"):
+                handle.write("%s%s_bot %g %g\n" % ((instance, side.lower()) + boot.WELLS["bootsw"]))
+        handle.write("xbvw1_bot %g %g\n" % boot.WELLS["bootvcm"])
     for name, draw in (("ota", ota.draw), ("bootsw", boot.draw_bootsw), ("bootvcm", boot.draw_bootvcm)):
         alone = kit.new_layout()
         write(alone, draw(alone)[0], os.path.join(folder, name + ".gds"))

@@ -6,7 +6,13 @@ parallel (same model, length, finger width, gate and bulk, and the same two
 channel nets) become one transistor with ng fingers, their widths and junction
 areas summed, as in the schematic. Wiring capacitors pass unchanged.
 
-    python3 layout/merge.py build/extracted/cint1.spice build/layout/cint1.spice
+Magic does not extract the isolated p-well of a bootstrap, so its junction
+to the n-ring (VDDA) is added as a linear capacitor from the drawn isolbox
+(a wells file of net, l and w), with the kit's isolbox model at zero bias,
+0.967 fF/um2 inside the ring and 0.436 fF/um along it, taken at 0.75 for the
+0.3 to 1.2 V of reverse bias that the well sees.
+
+    python3 layout/merge.py build/extracted/cint1.spice build/layout/cint1.spice [wells]
 """
 import re
 import sys
@@ -84,10 +90,40 @@ def merge(lines):
     return text
 
 
-def main(source, target):
+RING = 1.05          # um, isolbox ring width in the kit's model
+CJ_AREA = 0.967e-15  # F/um2
+CJ_EDGE = 0.436e-15  # F/um
+BIAS = 0.75
+
+
+def wells(path):
+    """Capacitor lines for the isolated wells listed in path."""
+    lines = []
+    with open(path) as handle:
+        for number, line in enumerate(handle):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            net, length, width = words[0], float(words[1]), float(words[2])
+            area = (length - 2 * RING) * (width - 2 * RING)
+            edge = 2 * (length + width) - 8 * RING
+            farad = BIAS * (CJ_AREA * area + CJ_EDGE * edge)
+            lines.append(f"Cwell{number} {net} VDDA {farad:.4g}")
+    return lines
+
+
+def main(source, target, well_file=None):
     with open(source) as handle:
         lines = handle.readlines()
     merged = merge(lines)
+    if well_file:
+        added = wells(well_file)
+        nets = {word for line in merged for word in line.split()[1:5]}
+        missing = [line.split()[1] for line in added if line.split()[1] not in nets]
+        if missing:
+            raise SystemExit(f"merge: wells of {missing} are not nets of {source}")
+        end = max(i for i, line in enumerate(merged) if line.lower().startswith(".ends"))
+        merged[end:end] = added
     before = sum(1 for line in logical_lines(lines) if line.split()[:1] and line.split()[0].upper().startswith("X"))
     after = sum(1 for line in merged if line.split()[:1] and line.split()[0].upper().startswith("X"))
     with open(target, "w") as handle:
@@ -97,4 +133,4 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])
