@@ -213,3 +213,61 @@ class Mos:
         x1 = chosen[0].center().x - 145
         x2 = chosen[-1].center().x + 145
         return d.rect("Metal2", box(x1, y - h, x2, y + h))
+
+    def gate_pads(self, indices, level=0, top=True, min_length=600, span=None):
+        """Contact the chosen gates at one level beyond the active edge.
+
+        Level 1 sits 550 nm beyond level 0, so two gate nets of one device
+        can both leave on the same side. Returns the joined Metal1 bar.
+        """
+        d = self.drawing
+        chosen = [self.gates[i] for i in indices]
+        if top:
+            y1 = self.active.top + 220 + 550 * level
+            y2 = y1 + 300
+        else:
+            y2 = self.active.bottom - 220 - 550 * level
+            y1 = y2 - 300
+        cy = (y1 + y2) // 2
+        cy -= cy % 5
+        for g in chosen:
+            d.rect("GatPoly", box(g.left, min(g.bottom, y1), g.right, max(g.top, y2)))
+            cx = g.center().x
+            cx -= cx % 5
+            half = max(150, g.width() // 2)
+            d.rect("GatPoly", box(cx - half, y1, cx + half, y2))
+            d.rect("Cont", box(cx - 80, cy - 80, cx + 80, cy + 80))
+        x1 = chosen[0].center().x - 160
+        x2 = chosen[-1].center().x + 160
+        if x2 - x1 < min_length:
+            grow = (min_length - (x2 - x1)) // 2
+            grow += grow % 5
+            x1, x2 = x1 - grow, x2 + grow
+        if span:
+            x1, x2 = min(x1, span[0]), max(x2, span[1])
+        return d.rect("Metal1", box(x1, cy - 160, x2, cy + 160))
+
+    def strap(self, indices, y, height=300, min_length=600, outside=False):
+        """Metal2 bar at centre y over the chosen strips, one Via1 pad each.
+
+        With outside set, the strips are first drawn on in Metal1 from the
+        active edge to the bar, for devices too narrow to hold the bar.
+        """
+        d = self.drawing
+        chosen = [self.strips[i] for i in indices]
+        h = height // 2
+        for s in chosen:
+            cx = s.center().x
+            cx -= cx % 5
+            if outside:
+                d.rect("Metal1", box(s.left, s.top if y > s.top else s.bottom, s.right, y))
+            pad = box(cx - 145, y - h, cx + 145, y + h)
+            d.rect("Metal1", pad)
+            d.cuts("Via1", pad)
+        x1 = chosen[0].center().x - 145
+        x2 = chosen[-1].center().x + 145
+        if x2 - x1 < min_length:
+            grow = (min_length - (x2 - x1)) // 2
+            grow += grow % 5
+            x1, x2 = x1 - grow, x2 + grow
+        return d.rect("Metal2", box(x1, y - h, x2, y + h))

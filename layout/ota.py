@@ -1,0 +1,603 @@
+# ---------------------------------------------------------------------------
+# ota.py  folded-cascode OTA of cint1, mirrored halves
+# ---------------------------------------------------------------------------
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+from kit import box, db  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Nets and wire widths
+# ---------------------------------------------------------------------------
+# The half cell holds the P side. Nets of both sides meet on the centre line,
+# where the mirrored copies of their tracks abut.
+SHARED = {"VDDA", "VSS", "VBP", "VBPC", "VBNC", "VBN", "VCM",
+          "P1", "P1B", "P2", "P2B", "TAIL", "CMFB"}
+
+TRACK = {"VDDA": 1200, "VSS": 1200, "TAIL": 1000, "FOLDP": 800, "FOLDN": 800,
+         "TOPP": 800, "OUTP": 600}
+STUB = {"VDDA": 800, "VSS": 800, "TAIL": 600, "FOLDP": 600, "FOLDN": 600,
+        "TOPP": 600, "OUTP": 400}
+STUB_PITCH = {"VDDA": 3000, "VSS": 3000, "TAIL": 3000, "FOLDP": 2500,
+              "FOLDN": 2500, "TOPP": 3000}
+TRUNKS = {"VDDA": 2, "VSS": 2}
+
+SPACE = 250
+MARGIN = 500
+
+# Crossing of the input pair nets at the centre line. The pair's own-side
+# track starts at CROSS_FAR and the far-side track at CROSS_NEAR.
+CROSS_NEAR = 1000
+CROSS_FAR = 2600
+
+# Channels from top to bottom, each listing its tracks from bottom to top
+CHANNELS = {
+    "T":   ["INN", "INP"],
+    "C12": ["GPP", "VBP", "VDDA", "TAIL", "FOLDN", "FOLDP"],
+    "C23": ["VBNC", "NBSP", "VBP", "VDDA", "TOPP", "OUTP"],
+    "C34": ["FOLDP", "OUTP", "GNP", "VSS", "NBDP", "NBYP", "PBDP", "PBYP"],
+    "C45": ["SCP", "SOP", "PBSP", "VBPC", "VCM", "PBDP", "PBYP", "NBDP", "NBYP",
+            "GPP", "TOPP", "OUTP", "VDDA", "VBN", "CMFB", "VSS"],
+    "B":   ["VDDA", "VSS", "VBP", "VBNC", "VBPC", "VBN", "VCM",
+            "P1", "P1B", "P2", "P2B"],
+}
+ORDER = ["T", "R1", "C12", "R2", "C23", "R3", "C34", "R4", "C45", "R5", "B"]
+
+# Track start for nets forced toward the centre line
+XMIN = {("T", "INN"): CROSS_NEAR, ("T", "INP"): CROSS_FAR,
+        ("C12", "FOLDN"): CROSS_NEAR, ("C12", "FOLDP"): CROSS_FAR}
+
+# Edge pins: net, edge, preferred x of the centre, width
+EDGE_PINS = [
+    ("INP", "top", 5000, 600),
+    ("OUTP", "top", 40000, 600),
+    ("VDDA", "bottom", 4000, 2400),
+    ("VSS", "bottom", 8000, 2400),
+    ("VBP", "bottom", 11000, 600),
+    ("VBPC", "bottom", 12500, 600),
+    ("VBNC", "bottom", 14000, 600),
+    ("VBN", "bottom", 15500, 600),
+    ("VCM", "bottom", 17000, 600),
+    ("P1", "bottom", 18500, 600),
+    ("P1B", "bottom", 20000, 600),
+    ("P2", "bottom", 21500, 600),
+    ("P2B", "bottom", 23000, 600),
+]
+
+
+# ---------------------------------------------------------------------------
+# Row contents
+# ---------------------------------------------------------------------------
+def mos(name, kind, w, l, ng, d, g, s, gate="top"):
+    return {"type": "mos", "name": name, "kind": kind, "w": w, "l": l, "ng": ng,
+            "strips": [(list(range(0, ng + 1, 2)), s), (list(range(1, ng + 1, 2)), d)],
+            "gates": [(list(range(ng)), g, 0)], "gate": gate}
+
+
+def switch(name, kind, w, d, g, s):
+    item = mos(name, kind, w, 0.13, 1, d, g, s, gate="bottom")
+    item["outside"] = True
+    return item
+
+
+def pair_half():
+    # Strips 0, 4, 8, 12 drain the XMINP fingers and 2, 6, 10 the XMINN
+    # fingers. Both devices then share one centroid within the half.
+    item = mos("XMINPN", "pmos", 96, 0.2, 12, None, None, "TAIL")
+    item["strips"] = [([1, 3, 5, 7, 9, 11], "TAIL"), ([0, 4, 8, 12], "FOLDN"),
+                      ([2, 6, 10], "FOLDP")]
+    item["gates"] = [([0, 3, 4, 7, 8, 11], "INP", 0), ([1, 2, 5, 6, 9, 10], "INN", 1)]
+    return item
+
+
+def tap(kind, net, height):
+    return {"type": "tap", "kind": kind, "net": net, "height": height}
+
+
+def gap(width):
+    return {"type": "gap", "width": width}
+
+
+def well(net, centre=False):
+    return {"type": "well", "net": net, "centre": centre}
+
+
+def end_well():
+    return {"type": "end_well"}
+
+
+def cap(name, top, bottom):
+    return {"type": "cap", "name": name, "top": top, "bottom": bottom}
+
+
+ROWS = {
+    "R1": [
+        well("TAIL", centre=True),
+        pair_half(),
+        tap("ntap1", "TAIL", 8000),
+        end_well(),
+        gap(3000),
+        well("VDDA"),
+        tap("ntap1", "VDDA", 8000),
+        mos("XMTAIL", "pmos", 280, 0.5, 28, "TAIL", "VBP", "VDDA", gate="bottom"),
+        tap("ntap1", "VDDA", 8000),
+        end_well(),
+    ],
+    "R2": [
+        well("VDDA", centre=True),
+        mos("XMPCP", "pmos", 96, 0.2, 16, "OUTP", "GPP", "TOPP"),
+        tap("ntap1", "VDDA", 6000),
+        mos("XMPSP", "pmos", 320, 0.5, 32, "TOPP", "VBP", "VDDA"),
+        tap("ntap1", "VDDA", 8000),
+        end_well(),
+    ],
+    "R3": [
+        well("VDDA", centre=True),
+        mos("XMPBDP", "pmos", 24, 0.5, 2, "PBDP", "PBDP", "VDDA", gate="bottom"),
+        mos("XMPBMP", "pmos", 24, 0.5, 2, "PBYP", "PBDP", "VDDA", gate="bottom"),
+        mos("XMNBTP", "pmos", 80, 0.5, 8, "NBSP", "VBP", "VDDA"),
+        mos("XMNBIP", "pmos", 40, 0.5, 4, "GNP", "VBP", "VDDA"),
+        tap("ntap1", "VDDA", 8000),
+        end_well(),
+        gap(3000),
+        well("NBSP"),
+        mos("XMNBRP", "pmos", 32, 0.5, 4, "NBDP", "VBNC", "NBSP"),
+        mos("XMNBSP", "pmos", 32, 0.5, 4, "NBYP", "FOLDP", "NBSP", gate="bottom"),
+        tap("ntap1", "NBSP", 6000),
+        end_well(),
+        gap(3000),
+        well("GNP"),
+        mos("XMNBFP", "pmos", 60, 0.5, 6, "VSS", "NBYP", "GNP", gate="bottom"),
+        tap("ntap1", "GNP", 8000),
+        end_well(),
+    ],
+    "R4": [
+        tap("ptap1", "VSS", 2500),
+        mos("XMSCP", "nmos", 20, 0.5, 8, "FOLDP", "CMFB", "VSS", gate="bottom"),
+        mos("XMSKP", "nmos", 57.5, 0.5, 23, "FOLDP", "VBN", "VSS", gate="bottom"),
+        mos("XMNCP", "nmos", 32, 0.3, 16, "OUTP", "GNP", "FOLDP"),
+        tap("ptap1", "VSS", 2500),
+    ],
+    "R5": [
+        tap("ptap1", "VSS", 2500),
+        cap("XCCP", "OUTP", "CMFB"),
+        cap("XCSP", "SOP", "SCP"),
+        switch("XMTCP", "nmos", 0.5, "CMFB", "P1", "SCP"),
+        switch("XMRCP", "nmos", 0.5, "VBN", "P2", "SCP"),
+        switch("XMTOPN", "nmos", 0.5, "OUTP", "P1", "SOP"),
+        switch("XMROPN", "nmos", 0.5, "VCM", "P2", "SOP"),
+        gap(1500),
+        well("VDDA"),
+        switch("XMTCPB", "pmos", 0.5, "CMFB", "P1B", "SCP"),
+        switch("XMRCPB", "pmos", 0.5, "VBN", "P2B", "SCP"),
+        switch("XMTOPP", "pmos", 0.3, "OUTP", "P1B", "SOP"),
+        switch("XMROPP", "pmos", 0.5, "VCM", "P2B", "SOP"),
+        tap("ntap1", "VDDA", 1000),
+        end_well(),
+        gap(1500),
+        tap("ptap1", "VSS", 2500),
+        mos("XMPBTP", "nmos", 5, 0.5, 2, "PBSP", "VBN", "VSS"),
+        mos("XMPBRP", "nmos", 12, 1, 2, "PBDP", "VBPC", "PBSP"),
+        mos("XMPBSP", "nmos", 12, 1, 2, "PBYP", "TOPP", "PBSP"),
+        mos("XMPBFP", "nmos", 24, 1, 6, "VDDA", "PBYP", "GPP"),
+        mos("XMPBIP", "nmos", 15, 0.5, 6, "GPP", "VBN", "VSS"),
+        mos("XMNBDP", "nmos", 12, 0.5, 2, "NBDP", "NBDP", "VSS"),
+        mos("XMNBMP", "nmos", 12, 0.5, 2, "NBYP", "NBDP", "VSS"),
+        tap("ptap1", "VSS", 2500),
+    ],
+}
+ROW_START = {"R1": 1200, "R2": 600, "R3": 600, "R4": 600, "R5": 600}
+GAP = 1000
+
+
+# ---------------------------------------------------------------------------
+# Metal3 routing
+# ---------------------------------------------------------------------------
+class Router:
+    """Metal3 verticals between bars and Metal2 channel tracks."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.taken = []
+        self.vias = {}
+
+    def free(self, b, net):
+        for other, owner in self.taken:
+            if owner == "stack " + net:
+                continue
+            if (b.left < other.right + SPACE and other.left < b.right + SPACE
+                    and b.bottom < other.top + SPACE and other.bottom < b.top + SPACE):
+                return False
+        return True
+
+    def take(self, b, net):
+        self.taken.append((b, net))
+
+    def column(self, net, x_lo, x_hi, y1, y2, width, prefer):
+        """Centre x of a free vertical between x_lo and x_hi, nearest prefer."""
+        h = width // 2
+        prefer = min(max(prefer, x_lo + h), x_hi - h)
+        step = 50
+        for k in range(0, 4000):
+            for sign in (1, -1):
+                x = prefer + sign * k * step
+                x -= x % 5
+                if x - h < x_lo or x + h > x_hi:
+                    continue
+                b = box(x - h, y1, x + h, y2)
+                if self.free(b, net):
+                    return x
+        span = box(x_lo, y1, x_hi, y2).enlarged(SPACE, SPACE)
+        owners = sorted({(owner, str(b)) for b, owner in self.taken if b.overlaps(span)})
+        raise RuntimeError(f"no column for {net} in {x_lo}..{x_hi} at {y1}..{y2}: {owners}")
+
+    def vertical(self, net, x, y1, y2, width):
+        h = width // 2
+        b = box(x - h, y1, x + h, y2)
+        self.take(b, net)
+        self.drawing.rect("Metal3", b)
+        return b
+
+
+# ---------------------------------------------------------------------------
+# Half cell
+# ---------------------------------------------------------------------------
+class Half:
+    def __init__(self, layout):
+        self.layout = layout
+        self.cell = layout.create_cell("ota_half")
+        self.d = kit.Drawing(layout, self.cell)
+        self.router = Router(self.d)
+        self.bars = []
+        self.tracks = {}
+        self.track_x = {}
+        self.wells = []
+
+    # -----------------------------------------------------------------------
+    # Vertical plan
+    # -----------------------------------------------------------------------
+    def row_extent(self, items):
+        below, above = 300, 300
+        for item in items:
+            if item["type"] == "mos":
+                h = int(round(item["w"] / item["ng"] * 1000))
+                levels = max(level for _, _, level in item["gates"])
+                if item.get("outside"):
+                    above = max(above, h + 1700)
+                    below = max(below, 900)
+                elif item["gate"] == "top":
+                    above = max(above, h + 900 + 550 * levels)
+                else:
+                    below = max(below, 900)
+                    above = max(above, h + 300)
+            elif item["type"] == "tap":
+                above = max(above, item["height"] + 300)
+            elif item["type"] == "cap":
+                below = max(below, 900)
+                above = max(above, 4400)
+        return below, above
+
+    def plan(self):
+        y = 0
+        self.channel_y = {}
+        self.row_base = {}
+        for name in reversed(ORDER):
+            if name in CHANNELS:
+                y0 = y + (1200 if name == "B" else 0) + MARGIN
+                ys = {}
+                for net in CHANNELS[name]:
+                    w = TRACK.get(net, 400)
+                    ys[net] = y0 + w // 2
+                    y0 += w + 300
+                self.channel_y[name] = ys
+                y = y0 + MARGIN - 300
+            else:
+                below, above = self.row_extent(ROWS[name])
+                self.row_base[name] = y + below
+                y += below + above
+        self.top = y + 1200
+
+    # -----------------------------------------------------------------------
+    # Devices
+    # -----------------------------------------------------------------------
+    def bar(self, net, b, row, stacked=False, direction=0):
+        self.bars.append((net, b, row, stacked, direction))
+
+    def place_mos(self, item, x, base, row):
+        d = self.d
+        m = kit.Mos(d, item["kind"], item["w"], item["l"], item["ng"], x - 0, base)
+        h = m.active.height()
+        top = item["gate"] == "top"
+        for indices, net, level in item["gates"]:
+            m1 = m.gate_pads(indices, level=level, top=top,
+                             span=(m.active.left, m.active.right))
+            d.cuts("Via1", m1)
+            self.bar(net, d.rect("Metal2", m1), row, direction=1 if top else -1)
+        sides = item["strips"]
+        if item.get("outside"):
+            for k, (indices, net) in enumerate(sides):
+                y = m.active.top + 500 + 650 * k
+                self.bar(net, m.strap(indices, y, height=400, min_length=700, outside=True), row,
+                         direction=1)
+        else:
+            # bars whose tracks lie higher are placed higher
+            centre = base + h // 2
+            sides = sorted(sides, key=lambda side: self.channel_y[self.channel_of(side[1], centre)][side[1]])
+            n = len(sides)
+            pitch = h // (n + 1)
+            height = max(300, min(1000, pitch - 400))
+            height -= height % 10
+            for k, (indices, net) in enumerate(sides):
+                y = m.active.bottom + pitch * (k + 1)
+                y -= y % 5
+                self.bar(net, m.strap(indices, y, height=height), row)
+        return m.bbox, m.active
+
+    def place_tap(self, item, x, base, row):
+        d = self.d
+        cell = self.layout.create_cell(item["kind"], "SG13_dev",
+                                       {"w": "1u", "l": f"{item['height'] / 1000}u"})
+        d.place(cell, x, base)
+        ym = base + item["height"] // 2
+        ym -= ym % 5
+        pad = box(x + 80, ym - 250, x + 920, ym + 250)
+        d.rect("Metal1", pad)
+        d.cuts("Via1", pad)
+        self.bar(item["net"], d.rect("Metal2", pad), row)
+        b = cell.bbox().moved(db.Vector(x, base))
+        return b, box(x, base, x + 1000, base + item["height"])
+
+    def place_cap(self, item, x, base, row):
+        d = self.d
+        cell = self.cap_cell()
+        ox = x + 1600
+        d.place(cell, ox, base)
+        # bottom plate: Metal5 pad joined to the plate's left side
+        bottom = box(ox - 1600, base + 1250, ox - 600, base + 2250)
+        self.stack(bottom, "Metal5")
+        # top plate: TopMetal1 bridge to a stack 0.75 um beyond the plate
+        stack = box(ox + 4850, base + 930, ox + 6490, base + 2570)
+        self.stack(stack, "TopMetal1")
+        d.rect("TopMetal1", box(ox + 490, base + 930, ox + 6490, base + 2570))
+        for b, net in ((bottom, item["bottom"]), (stack, item["top"])):
+            self.bar(net, b, row, stacked=True)
+            self.router.take(b, "stack " + net)
+        outline = box(ox - 1600, base - 600, ox + 6490, base + 4100)
+        return outline, outline
+
+    def stack(self, b, top):
+        """Via stack from Metal2 up; cut arrays stay within 2 x 2 (V2.b1)."""
+        d = self.d
+        metals = kit.METALS[1:kit.METALS.index(top) + 1]
+        for metal in metals:
+            d.rect(metal, b)
+        c = b.center()
+        inner = box(c.x - 450, c.y - 450, c.x + 450, c.y + 450)
+        for cut in kit.CUTS[1:len(metals)]:
+            d.cuts(cut, b if cut == "TopVia1" else inner)
+
+    def cap_cell(self):
+        if not hasattr(self, "_cap"):
+            self._cap = self.layout.create_cell("cmim", "SG13_dev", {"w": "3.5u", "l": "3.5u"})
+        return self._cap
+
+    def place_rows(self):
+        for row, items in ROWS.items():
+            x = ROW_START[row]
+            base = self.row_base[row]
+            stack = []
+            for item in items:
+                kind = item["type"]
+                if kind == "gap":
+                    x += item["width"] - GAP
+                    continue
+                if kind == "well":
+                    stack.append((item, []))
+                    continue
+                if kind == "end_well":
+                    spec, boxes = stack.pop()
+                    self.draw_well(spec, boxes)
+                    continue
+                if kind == "mos":
+                    outline, active = self.place_mos(item, x, base, row)
+                elif kind == "tap":
+                    outline, active = self.place_tap(item, x, base, row)
+                else:
+                    outline, active = self.place_cap(item, x, base, row)
+                if stack:
+                    stack[-1][1].append(active)
+                x = active.right + GAP
+            self.row_right = getattr(self, "row_right", 0)
+            self.row_right = max(self.row_right, x)
+
+    def draw_well(self, spec, actives):
+        b = actives[0]
+        for a in actives[1:]:
+            b = b + a
+        b = b.enlarged(400, 400)
+        if spec["centre"]:
+            b = box(0, b.bottom, b.right, b.top)
+        self.d.rect("NWell", b)
+
+    # -----------------------------------------------------------------------
+    # Routing
+    # -----------------------------------------------------------------------
+    def channel_of(self, net, y, direction=0):
+        best = None
+        for name, ys in self.channel_y.items():
+            if net in ys and (ys[net] - y) * direction >= 0:
+                dist = abs(ys[net] - y)
+                if best is None or dist < best[0]:
+                    best = (dist, name)
+        if best is None and direction:
+            return self.channel_of(net, y)
+        if best is None:
+            raise RuntimeError(f"net {net} has no channel")
+        return best[1]
+
+    def land(self, net, channel, x, width):
+        self.track_x.setdefault((channel, net), []).append((x, width))
+
+    def reserve(self):
+        r = self.router
+        r.take(box(-1000, 0, 150, self.top), "centre")
+        for channel, (near, far) in (("T", ("INN", "INP")), ("C12", ("FOLDN", "FOLDP"))):
+            ys = self.channel_y[channel]
+            lo = min(ys[near], ys[far]) - 600
+            hi = max(ys[near], ys[far]) + 600
+            r.take(box(0, lo, CROSS_FAR + 300, hi), "crossing")
+
+    def route_edge_pins(self):
+        r = self.router
+        self.pins = {}
+        for net, edge, prefer, width in EDGE_PINS:
+            channel = self.channel_of(net, self.top if edge == "top" else 0)
+            yt = self.channel_y[channel][net]
+            tw = TRACK.get(net, 400)
+            if edge == "top":
+                y1, y2 = yt - tw // 2, self.top
+            else:
+                y1, y2 = 0, yt + tw // 2
+            x = r.column(net, 400, self.row_right, y1, y2, width, prefer)
+            r.vertical(net, x, y1, y2, width)
+            self.land(net, channel, x, width)
+            h = width // 2
+            edge_box = box(x - h, y2 - 1000, x + h, y2) if edge == "top" else box(x - h, 0, x + h, 1000)
+            self.pins.setdefault(net, []).append(edge_box)
+
+    def route_bars(self):
+        r = self.router
+        def slack(entry):
+            net, b = entry[0], entry[1]
+            return b.width() - min(STUB.get(net, 300), max(300, b.width() // 4))
+
+        order = sorted(self.bars, key=slack)
+        for net, b, row, stacked, direction in order:
+            yb = b.center().y
+            channel = self.channel_of(net, yb, direction)
+            yt = self.channel_y[channel][net]
+            tw = TRACK.get(net, 400)
+            sw = min(STUB.get(net, 300), max(300, b.width() // 4))
+            sw -= sw % 10
+            if yt > yb:
+                y1, y2 = b.bottom, yt + tw // 2
+            else:
+                y1, y2 = yt - tw // 2, b.top
+            count = 1
+            if net in STUB_PITCH:
+                count = max(1, b.width() // STUB_PITCH[net])
+            for k in range(count):
+                prefer = b.left + b.width() * (2 * k + 1) // (2 * count)
+                x = r.column(net, b.left, b.right, y1, y2, sw, prefer)
+                r.vertical(net, x, y1, y2, sw)
+                if not stacked:
+                    self.d.cuts("Via2", box(x - sw // 2, b.bottom, x + sw // 2, b.top))
+                self.land(net, channel, x, sw)
+
+    def route_trunks(self):
+        r = self.router
+        nets = {}
+        for channel, names in CHANNELS.items():
+            for net in names:
+                nets.setdefault(net, []).append(channel)
+        for net, channels in nets.items():
+            channels = sorted(channels, key=lambda c: self.channel_y[c][net])
+            for lower, upper in zip(channels, channels[1:]):
+                ya = self.channel_y[lower][net]
+                yb = self.channel_y[upper][net]
+                tw = TRACK.get(net, 400)
+                sw = STUB.get(net, 300) if net not in TRUNKS else 1200
+                xs = [x for x, _ in self.track_x.get((lower, net), []) + self.track_x.get((upper, net), [])]
+                prefer = sum(xs) // len(xs) if xs else 5000
+                for k in range(TRUNKS.get(net, 1)):
+                    x = r.column(net, 400, self.row_right, ya - tw // 2, yb + tw // 2, sw,
+                                 prefer + k * 12000)
+                    r.vertical(net, x, ya - tw // 2, yb + tw // 2, sw)
+                    self.land(net, lower, x, sw)
+                    self.land(net, upper, x, sw)
+
+    def draw_tracks(self):
+        for (channel, net), landings in self.track_x.items():
+            y = self.channel_y[channel][net]
+            tw = TRACK.get(net, 400)
+            x1 = min(x - w // 2 for x, w in landings)
+            x2 = max(x + w // 2 for x, w in landings)
+            if (channel, net) in XMIN:
+                x1 = min(x1, XMIN[(channel, net)] - tw // 2)
+            if net in SHARED:
+                x1 = 0
+            self.d.rect("Metal2", box(x1, y - tw // 2, x2, y + tw // 2))
+            for x, w in landings:
+                self.d.cuts("Via2", box(x - w // 2, y - tw // 2, x + w // 2, y + tw // 2))
+
+    def build(self):
+        self.plan()
+        self.place_rows()
+        self.reserve()
+        self.route_bars()
+        self.route_edge_pins()
+        self.route_trunks()
+        self.draw_tracks()
+        return self
+
+
+# ---------------------------------------------------------------------------
+# Top cell
+# ---------------------------------------------------------------------------
+def crossing(d, ys, near, far, width):
+    """Join the far-side tracks of the two halves across the centre line.
+
+    The right half's near track meets the left half's far track in Metal3,
+    and the left half's near track meets the right half's far track in
+    Metal2, so the two paths cross without touching.
+    """
+    y1, y2 = ys[near], ys[far]
+    h = width // 2
+    d.rect("Metal3", box(CROSS_NEAR + 300, y1 - h, -CROSS_FAR - 300, y1 + h))
+    d.rect("Metal3", box(-CROSS_FAR - 300, y1 - h, -CROSS_FAR + 300, y2 + h))
+    d.cuts("Via2", box(CROSS_NEAR - 300, y1 - h, CROSS_NEAR + 300, y1 + h))
+    d.cuts("Via2", box(-CROSS_FAR - 300, y2 - h, -CROSS_FAR + 300, y2 + h))
+    d.rect("Metal2", box(-CROSS_NEAR - h, y1 - h, -CROSS_NEAR + h, y2 + h))
+    d.rect("Metal2", box(-CROSS_NEAR - h, y2 - h, CROSS_FAR, y2 + h))
+
+
+def draw(layout):
+    half = Half(layout).build()
+    cell = layout.create_cell("ota")
+    d = kit.Drawing(layout, cell)
+    cell.insert(db.CellInstArray(half.cell.cell_index(), db.Trans(db.Trans.R0, 0, 0)))
+    cell.insert(db.CellInstArray(half.cell.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
+
+    crossing(d, half.channel_y["T"], "INN", "INP", 400)
+    crossing(d, half.channel_y["C12"], "FOLDN", "FOLDP", TRACK["FOLDP"])
+
+    mirror = {"INP": "INN", "OUTP": "OUTN"}
+    pins = {}
+    for net, boxes in half.pins.items():
+        for b in boxes:
+            flipped = box(-b.right, b.bottom, -b.left, b.top)
+            if net in mirror:
+                pins.setdefault(net, []).append(("Metal3", b))
+                pins.setdefault(mirror[net], []).append(("Metal3", flipped))
+            else:
+                pins.setdefault(net, []).extend([("Metal3", b), ("Metal3", flipped)])
+    for net, entries in pins.items():
+        for metal, b in entries:
+            c = b.center()
+            d.label(metal, net, c.x, c.y)
+    return cell, pins
+
+
+if __name__ == "__main__":
+    layout = kit.new_layout()
+    cell, pins = draw(layout)
+    os.makedirs("build/layout", exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write("build/layout/ota.gds", options)
+    b = cell.bbox()
+    print(f"ota {b.width() / 1000:.2f} x {b.height() / 1000:.2f} um, box {b}")
+    for net, entries in sorted(pins.items()):
+        print(net, [str(e[1]) for e in entries])
