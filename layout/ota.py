@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # ota.py  folded-cascode OTA of cint1, mirrored halves
 # ---------------------------------------------------------------------------
+import itertools
 import os
 import sys
 
@@ -17,11 +18,11 @@ SHARED = {"VDDA", "VSS", "VBP", "VBPC", "VBNC", "VBN", "VCM",
           "P1", "P1B", "P2", "P2B", "TAIL", "CMFB"}
 
 TRACK = {"VDDA": 1200, "VSS": 1200, "TAIL": 1000, "FOLDP": 800, "FOLDN": 800,
-         "TOPP": 800, "OUTP": 600}
+         "TOPP": 800, "TOPN": 800, "OUTP": 600, "OUTN": 600}
 STUB = {"VDDA": 800, "VSS": 800, "TAIL": 600, "FOLDP": 600, "FOLDN": 600,
-        "TOPP": 600, "OUTP": 400}
+        "TOPP": 600, "TOPN": 600, "OUTP": 400, "OUTN": 400}
 STUB_PITCH = {"VDDA": 3000, "VSS": 3000, "TAIL": 3000, "FOLDP": 2500,
-              "FOLDN": 2500, "TOPP": 3000}
+              "FOLDN": 2500, "TOPP": 3000, "TOPN": 3000}
 TRUNKS = {"VDDA": 2, "VSS": 2}
 
 SPACE = 250
@@ -35,19 +36,26 @@ CROSS_FAR = 2600
 # Channels from top to bottom, each listing its tracks from bottom to top
 CHANNELS = {
     "T":   ["INN", "INP"],
-    "C12": ["GPP", "VBP", "VDDA", "TAIL", "FOLDN", "FOLDP"],
-    "C23": ["VBNC", "NBSP", "VBP", "VDDA", "TOPP", "OUTP"],
-    "C34": ["FOLDP", "OUTP", "GNP", "VSS", "NBDP", "NBYP", "PBDP", "PBYP"],
-    "C45": ["SCP", "SOP", "PBSP", "VBPC", "VCM", "PBDP", "PBYP", "NBDP", "NBYP",
-            "GPP", "TOPP", "OUTP", "VDDA", "VBN", "CMFB", "VSS"],
+    "C12": ["GPN", "GPP", "VBP", "VDDA", "TAIL", "FOLDN", "FOLDP"],
+    "C23": ["VBNC", "NBSP", "VBP", "VDDA", "TOPN", "TOPP", "OUTN", "OUTP"],
+    "C34": ["FOLDN", "FOLDP", "OUTN", "OUTP", "GNN", "GNP", "VSS",
+            "NBDP", "NBYP", "PBDP", "PBYP"],
+    "C45": ["PBSP", "VBPC", "PBDP", "PBYP", "NBDP", "NBYP", "GPP", "TOPP",
+            "VDDA", "VBN", "CMFB", "VSS"],
+    "C56": ["SCP", "SOP", "VCM", "OUTP", "CMFB", "VBN", "VDDA", "VSS"],
     "B":   ["VDDA", "VSS", "VBP", "VBNC", "VBPC", "VBN", "VCM",
             "P1", "P1B", "P2", "P2B"],
 }
-ORDER = ["T", "R1", "C12", "R2", "C23", "R3", "C34", "R4", "C45", "R5", "B"]
+ORDER = ["T", "R1", "C12", "R2", "C23", "R3", "C34", "R4", "C45", "R5", "C56", "R6", "B"]
 
-# Track start for nets forced toward the centre line
-XMIN = {("T", "INN"): CROSS_NEAR, ("T", "INP"): CROSS_FAR,
-        ("C12", "FOLDN"): CROSS_NEAR, ("C12", "FOLDP"): CROSS_FAR}
+# Nets of the N side that reach into the half, each crossing to the mirrored
+# half in one channel beside the P-side track it pairs with
+CROSSINGS = [("T", "INN", "INP"), ("C12", "GPN", "GPP"), ("C12", "FOLDN", "FOLDP"),
+             ("C23", "TOPN", "TOPP"), ("C23", "OUTN", "OUTP"), ("C34", "GNN", "GNP")]
+XMIN = {}
+for channel, near, far in CROSSINGS:
+    XMIN[(channel, near)] = CROSS_NEAR
+    XMIN[(channel, far)] = CROSS_FAR
 
 # Edge pins: net, edge, preferred x of the centre, width
 EDGE_PINS = [
@@ -92,6 +100,46 @@ def pair_half():
     return item
 
 
+def split(name, kind, finger, l, ng, own, foreign, g, s, own_fingers, gate="top"):
+    """One PCell holding fingers of both devices of a pair on a common source.
+
+    The drain strips are shared between the two drains so that both sets of
+    fingers have the same centroid, or as near as the finger count allows.
+    """
+    if ng % 2 == 0:
+        sources = list(range(0, ng + 1, 2))
+        drains = {k: [k - 1, k] for k in range(1, ng, 2)}
+    else:
+        sources = list(range(1, ng + 1, 2))
+        drains = {k: ([k - 1, k] if k else [0]) for k in range(0, ng, 2)}
+    best = None
+    keys = sorted(drains)
+    for chosen in itertools.combinations(keys, len(keys) // 2 + 1):
+        for size in (len(chosen), len(chosen) - 1):
+            subset = chosen[:size]
+            mine = [x for k in subset for x in drains[k]]
+            if len(mine) != own_fingers:
+                continue
+            theirs = [x for k in keys if k not in subset for x in drains[k]]
+            skew = abs(sum(mine) / len(mine) - sum(theirs) / len(theirs))
+            if best is None or skew < best[0]:
+                best = (skew, subset)
+    subset = best[1]
+    item = mos(name, kind, finger * ng, l, ng, None, g, s, gate=gate)
+    item["strips"] = [(sources, s), (sorted(subset), own),
+                      ([k for k in keys if k not in subset], foreign)]
+    return item
+
+
+def units(name, kind, finger, l, ng, own, foreign, pattern="ABBA"):
+    """Separate PCells of one pair in an ABBA row, own nets on A."""
+    items = []
+    for k, letter in enumerate(pattern):
+        d, g, s = own if letter == "A" else foreign
+        items.append(mos(f"{name}{k}", kind, finger * ng, l, ng, d, g, s))
+    return items
+
+
 def tap(kind, net, height):
     return {"type": "tap", "kind": kind, "net": net, "height": height}
 
@@ -127,14 +175,16 @@ ROWS = {
     ],
     "R2": [
         well("VDDA", centre=True),
-        mos("XMPCP", "pmos", 96, 0.2, 16, "OUTP", "GPP", "TOPP"),
-        tap("ntap1", "VDDA", 6000),
-        mos("XMPSP", "pmos", 320, 0.5, 32, "TOPP", "VBP", "VDDA"),
         tap("ntap1", "VDDA", 8000),
+        split("XMPS", "pmos", 10, 0.5, 32, "TOPP", "TOPN", "VBP", "VDDA", 16),
+        tap("ntap1", "VDDA", 8000),
+        *units("XMPC", "pmos", 6, 0.2, 4, ("OUTP", "GPP", "TOPP"), ("OUTN", "GPN", "TOPN")),
+        tap("ntap1", "VDDA", 6000),
         end_well(),
     ],
     "R3": [
         well("VDDA", centre=True),
+        tap("ntap1", "VDDA", 8000),
         mos("XMPBDP", "pmos", 24, 0.5, 2, "PBDP", "PBDP", "VDDA", gate="bottom"),
         mos("XMPBMP", "pmos", 24, 0.5, 2, "PBYP", "PBDP", "VDDA", gate="bottom"),
         mos("XMNBTP", "pmos", 80, 0.5, 8, "NBSP", "VBP", "VDDA"),
@@ -154,13 +204,26 @@ ROWS = {
         end_well(),
     ],
     "R4": [
+        split("XMSC", "nmos", 2.5, 0.5, 8, "FOLDP", "FOLDN", "CMFB", "VSS", 4, gate="bottom"),
         tap("ptap1", "VSS", 2500),
-        mos("XMSCP", "nmos", 20, 0.5, 8, "FOLDP", "CMFB", "VSS", gate="bottom"),
-        mos("XMSKP", "nmos", 57.5, 0.5, 23, "FOLDP", "VBN", "VSS", gate="bottom"),
-        mos("XMNCP", "nmos", 32, 0.3, 16, "OUTP", "GNP", "FOLDP"),
+        split("XMSK", "nmos", 2.5, 0.5, 23, "FOLDP", "FOLDN", "VBN", "VSS", 12, gate="bottom"),
+        tap("ptap1", "VSS", 2500),
+        *units("XMNC", "nmos", 2, 0.3, 4, ("OUTP", "GNP", "FOLDP"), ("OUTN", "GNN", "FOLDN")),
         tap("ptap1", "VSS", 2500),
     ],
     "R5": [
+        tap("ptap1", "VSS", 2500),
+        mos("XMPBTP", "nmos", 5, 0.5, 2, "PBSP", "VBN", "VSS"),
+        mos("XMPBRP", "nmos", 12, 1, 2, "PBDP", "VBPC", "PBSP"),
+        mos("XMPBSP", "nmos", 12, 1, 2, "PBYP", "TOPP", "PBSP"),
+        mos("XMPBFP", "nmos", 24, 1, 6, "VDDA", "PBYP", "GPP"),
+        tap("ptap1", "VSS", 2500),
+        mos("XMPBIP", "nmos", 15, 0.5, 6, "GPP", "VBN", "VSS"),
+        mos("XMNBDP", "nmos", 12, 0.5, 2, "NBDP", "NBDP", "VSS"),
+        mos("XMNBMP", "nmos", 12, 0.5, 2, "NBYP", "NBDP", "VSS"),
+        tap("ptap1", "VSS", 2500),
+    ],
+    "R6": [
         tap("ptap1", "VSS", 2500),
         cap("XCCP", "OUTP", "CMFB"),
         cap("XCSP", "SOP", "SCP"),
@@ -178,18 +241,10 @@ ROWS = {
         end_well(),
         gap(1500),
         tap("ptap1", "VSS", 2500),
-        mos("XMPBTP", "nmos", 5, 0.5, 2, "PBSP", "VBN", "VSS"),
-        mos("XMPBRP", "nmos", 12, 1, 2, "PBDP", "VBPC", "PBSP"),
-        mos("XMPBSP", "nmos", 12, 1, 2, "PBYP", "TOPP", "PBSP"),
-        mos("XMPBFP", "nmos", 24, 1, 6, "VDDA", "PBYP", "GPP"),
-        mos("XMPBIP", "nmos", 15, 0.5, 6, "GPP", "VBN", "VSS"),
-        mos("XMNBDP", "nmos", 12, 0.5, 2, "NBDP", "NBDP", "VSS"),
-        mos("XMNBMP", "nmos", 12, 0.5, 2, "NBYP", "NBDP", "VSS"),
-        tap("ptap1", "VSS", 2500),
     ],
 }
-ROW_START = {"R1": 1200, "R2": 600, "R3": 600, "R4": 600, "R5": 600}
-GAP = 1000
+ROW_START = {"R1": 1200, "R2": 3300, "R3": 4700, "R4": 600, "R5": 600, "R6": 600}
+GAP = 1400
 
 
 # ---------------------------------------------------------------------------
@@ -203,8 +258,8 @@ class Router:
         self.taken = []
         self.vias = {}
 
-    def free(self, b, net):
-        for other, owner in self.taken:
+    def free(self, b, net, extra=()):
+        for other, owner in list(self.taken) + list(extra):
             if owner == "stack " + net:
                 continue
             if (b.left < other.right + SPACE and other.left < b.right + SPACE
@@ -215,7 +270,7 @@ class Router:
     def take(self, b, net):
         self.taken.append((b, net))
 
-    def column(self, net, x_lo, x_hi, y1, y2, width, prefer):
+    def column(self, net, x_lo, x_hi, y1, y2, width, prefer, extra=()):
         """Centre x of a free vertical between x_lo and x_hi, nearest prefer."""
         h = width // 2
         prefer = min(max(prefer, x_lo + h), x_hi - h)
@@ -227,7 +282,7 @@ class Router:
                 if x - h < x_lo or x + h > x_hi:
                     continue
                 b = box(x - h, y1, x + h, y2)
-                if self.free(b, net):
+                if self.free(b, net, extra):
                     return x
         span = box(x_lo, y1, x_hi, y2).enlarged(SPACE, SPACE)
         owners = sorted({(owner, str(b)) for b, owner in self.taken if b.overlaps(span)})
@@ -443,10 +498,11 @@ class Half:
     def reserve(self):
         r = self.router
         r.take(box(-1000, 0, 150, self.top), "centre")
-        for channel, (near, far) in (("T", ("INN", "INP")), ("C12", ("FOLDN", "FOLDP"))):
+        for channel, near, far in CROSSINGS:
             ys = self.channel_y[channel]
-            lo = min(ys[near], ys[far]) - 600
-            hi = max(ys[near], ys[far]) + 600
+            h = max(TRACK.get(near, 400), TRACK.get(far, 400)) // 2
+            lo = min(ys[near], ys[far]) - h
+            hi = max(ys[near], ys[far]) + h
             r.take(box(0, lo, CROSS_FAR + 300, hi), "crossing")
 
     def route_edge_pins(self):
@@ -467,13 +523,13 @@ class Half:
             edge_box = box(x - h, y2 - 1000, x + h, y2) if edge == "top" else box(x - h, 0, x + h, 1000)
             self.pins.setdefault(net, []).append(edge_box)
 
-    def route_bars(self):
+    def route_bars(self, narrow):
         r = self.router
         def slack(entry):
             net, b = entry[0], entry[1]
             return b.width() - min(STUB.get(net, 300), max(300, b.width() // 4))
 
-        order = sorted(self.bars, key=slack)
+        order = [entry for entry in sorted(self.bars, key=slack) if (slack(entry) < 2000) == narrow]
         for net, b, row, stacked, direction in order:
             yb = b.center().y
             channel = self.channel_of(net, yb, direction)
@@ -508,12 +564,24 @@ class Half:
                 ya = self.channel_y[lower][net]
                 yb = self.channel_y[upper][net]
                 tw = TRACK.get(net, 400)
-                sw = STUB.get(net, 300) if net not in TRUNKS else 1200
-                xs = [x for x, _ in self.track_x.get((lower, net), []) + self.track_x.get((upper, net), [])]
+                sw = STUB.get(net, 300)
+                lo, hi = ya - tw // 2, yb + tw // 2
+                # keep trunks in the gaps between devices where one exists
+                devices = [(box(b.left, lo, b.right, hi), "bar") for owner, b, *_ in self.bars
+                           if owner != net and lo - 4000 < b.center().y < hi + 4000]
+                xs = [b.center().x for owner, b, *_ in self.bars if owner == net]
                 prefer = sum(xs) // len(xs) if xs else 5000
                 for k in range(TRUNKS.get(net, 1)):
-                    x = r.column(net, 400, self.row_right, ya - tw // 2, yb + tw // 2, sw,
-                                 prefer + k * 12000)
+                    x = None
+                    for right, extra in ((self.row_right, devices), (self.row_right + 15000, devices),
+                                         (self.row_right, ())):
+                        try:
+                            x = r.column(net, 400, right, lo, hi, sw, prefer + k * 12000, extra)
+                            break
+                        except RuntimeError:
+                            continue
+                    if x is None:
+                        raise RuntimeError(f"no trunk for {net}")
                     r.vertical(net, x, ya - tw // 2, yb + tw // 2, sw)
                     self.land(net, lower, x, sw)
                     self.land(net, upper, x, sw)
@@ -536,9 +604,10 @@ class Half:
         self.plan()
         self.place_rows()
         self.reserve()
-        self.route_bars()
-        self.route_edge_pins()
+        self.route_bars(narrow=True)
         self.route_trunks()
+        self.route_bars(narrow=False)
+        self.route_edge_pins()
         self.draw_tracks()
         return self
 
@@ -570,8 +639,8 @@ def draw(layout):
     cell.insert(db.CellInstArray(half.cell.cell_index(), db.Trans(db.Trans.R0, 0, 0)))
     cell.insert(db.CellInstArray(half.cell.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
 
-    crossing(d, half.channel_y["T"], "INN", "INP", 400)
-    crossing(d, half.channel_y["C12"], "FOLDN", "FOLDP", TRACK["FOLDP"])
+    for channel, near, far in CROSSINGS:
+        crossing(d, half.channel_y[channel], near, far, TRACK.get(far, 400))
 
     mirror = {"INP": "INN", "OUTP": "OUTN"}
     pins = {}
