@@ -214,19 +214,20 @@ class Mos:
         x2 = chosen[-1].center().x + 145
         return d.rect("Metal2", box(x1, y - h, x2, y + h))
 
-    def gate_pads(self, indices, level=0, top=True, min_length=600, span=None):
+    def gate_pads(self, indices, level=0, top=True, min_length=600, span=None, pitch=550):
         """Contact the chosen gates at one level beyond the active edge.
 
-        Level 1 sits 550 nm beyond level 0, so two gate nets of one device
-        can both leave on the same side. Returns the joined Metal1 bar.
+        Level 1 sits one pitch (at least 550 nm) beyond level 0, so two gate
+        nets of one device can both leave on the same side. Returns the
+        joined Metal1 bar.
         """
         d = self.drawing
         chosen = [self.gates[i] for i in indices]
         if top:
-            y1 = self.active.top + 220 + 550 * level
+            y1 = self.active.top + 220 + pitch * level
             y2 = y1 + 300
         else:
-            y2 = self.active.bottom - 220 - 550 * level
+            y2 = self.active.bottom - 220 - pitch * level
             y1 = y2 - 300
         cy = (y1 + y2) // 2
         cy -= cy % 5

@@ -21,11 +21,18 @@ TRACK = {"VDDA": 1200, "VSS": 1200, "TAIL": 1000, "FOLDP": 800, "FOLDN": 800,
          "TOPP": 800, "TOPN": 800, "OUTP": 600, "OUTN": 600}
 STUB = {"VDDA": 800, "VSS": 800, "TAIL": 600, "FOLDP": 600, "FOLDN": 600,
         "TOPP": 600, "TOPN": 600, "OUTP": 400, "OUTN": 400}
-STUB_PITCH = {"VDDA": 3000, "VSS": 3000, "TAIL": 3000, "FOLDP": 2500,
+STUB_PITCH = {"VDDA": 4500, "VSS": 4000, "TAIL": 3000, "FOLDP": 2500,
               "FOLDN": 2500, "TOPP": 3000, "TOPN": 3000}
 TRUNKS = {"VDDA": 2, "VSS": 2}
+# the fold trunks stay beside the input pair to keep its crossing tracks short
+TRUNK_X = {"FOLDP": 7000, "FOLDN": 7000}
 
 SPACE = 250
+# Metal3 of the two sides of one signal is kept this far apart where it can be
+PARTNER = {"FOLDP": "FOLDN", "OUTP": "OUTN", "TOPP": "TOPN", "GNP": "GNN",
+           "GPP": "GPN", "INP": "INN"}
+PARTNER.update({v: k for k, v in PARTNER.items()})
+PARTNER_SPACE = 1500
 MARGIN = 500
 
 # Crossing of the input pair nets at the centre line. The pair's own-side
@@ -38,7 +45,7 @@ CHANNELS = {
     "T":   ["INN", "INP"],
     "C12": ["GPN", "GPP", "VBP", "VDDA", "TAIL", "FOLDN", "FOLDP"],
     "C23": ["VBNC", "NBSP", "VBP", "VDDA", "TOPN", "TOPP", "OUTN", "OUTP"],
-    "C34": ["FOLDN", "FOLDP", "OUTN", "OUTP", "GNN", "GNP", "VSS",
+    "C34": ["FOLDN", "VSS", "FOLDP", "OUTN", "GNN", "GNP", "OUTP",
             "NBDP", "NBYP", "PBDP", "PBYP"],
     "C45": ["PBSP", "VBPC", "PBDP", "PBYP", "NBDP", "NBYP", "GPP", "TOPP",
             "VDDA", "VBN", "CMFB", "VSS"],
@@ -53,6 +60,7 @@ ORDER = ["T", "R1", "C12", "R2", "C23", "R3", "C34", "R4", "C45", "R5", "C56", "
 CROSSINGS = [("T", "INN", "INP"), ("C12", "GPN", "GPP"), ("C12", "FOLDN", "FOLDP"),
              ("C23", "TOPN", "TOPP"), ("C23", "OUTN", "OUTP"), ("C34", "GNN", "GNP")]
 XMIN = {}
+NEAR = {(channel, near) for channel, near, _ in CROSSINGS}
 for channel, near, far in CROSSINGS:
     XMIN[(channel, near)] = CROSS_NEAR
     XMIN[(channel, far)] = CROSS_FAR
@@ -94,8 +102,9 @@ def pair_half():
     # Strips 0, 4, 8, 12 drain the XMINP fingers and 2, 6, 10 the XMINN
     # fingers. Both devices then share one centroid within the half.
     item = mos("XMINPN", "pmos", 96, 0.2, 12, None, None, "TAIL")
-    item["strips"] = [([1, 3, 5, 7, 9, 11], "TAIL"), ([0, 4, 8, 12], "FOLDN"),
+    item["strips"] = [([0, 4, 8, 12], "FOLDN"), ([1, 3, 5, 7, 9, 11], "TAIL"),
                       ([2, 6, 10], "FOLDP")]
+    item["shielded"] = True
     item["gates"] = [([0, 3, 4, 7, 8, 11], "INP", 0), ([1, 2, 5, 6, 9, 10], "INN", 1)]
     return item
 
@@ -126,8 +135,9 @@ def split(name, kind, finger, l, ng, own, foreign, g, s, own_fingers, gate="top"
                 best = (skew, subset)
     subset = best[1]
     item = mos(name, kind, finger * ng, l, ng, None, g, s, gate=gate)
-    item["strips"] = [(sources, s), (sorted(subset), own),
+    item["strips"] = [(sorted(subset), own), (sources, s),
                       ([k for k in keys if k not in subset], foreign)]
+    item["shielded"] = True
     return item
 
 
@@ -245,6 +255,8 @@ ROWS = {
 }
 ROW_START = {"R1": 1200, "R2": 3300, "R3": 4700, "R4": 600, "R5": 600, "R6": 600}
 GAP = 1400
+# gate contact rows of the input pair pulled apart for less INP to INN coupling
+LEVEL_PITCH = 1000
 
 
 # ---------------------------------------------------------------------------
@@ -272,6 +284,16 @@ class Router:
 
     def column(self, net, x_lo, x_hi, y1, y2, width, prefer, extra=()):
         """Centre x of a free vertical between x_lo and x_hi, nearest prefer."""
+        if net in PARTNER:
+            partner = [(b.enlarged(PARTNER_SPACE - SPACE, 0), "partner") for b, owner in self.taken
+                       if owner == PARTNER[net]]
+            try:
+                return self.search(net, x_lo, x_hi, y1, y2, width, prefer, list(extra) + partner)
+            except RuntimeError:
+                pass
+        return self.search(net, x_lo, x_hi, y1, y2, width, prefer, extra)
+
+    def search(self, net, x_lo, x_hi, y1, y2, width, prefer, extra):
         h = width // 2
         prefer = min(max(prefer, x_lo + h), x_hi - h)
         step = 50
@@ -323,7 +345,7 @@ class Half:
                     above = max(above, h + 1700)
                     below = max(below, 900)
                 elif item["gate"] == "top":
-                    above = max(above, h + 900 + 550 * levels)
+                    above = max(above, h + 900 + LEVEL_PITCH * levels)
                 else:
                     below = max(below, 900)
                     above = max(above, h + 300)
@@ -346,6 +368,8 @@ class Half:
                     w = TRACK.get(net, 400)
                     ys[net] = y0 + w // 2
                     y0 += w + 300
+                    if (name, net) in NEAR:
+                        y0 += 700
                 self.channel_y[name] = ys
                 y = y0 + MARGIN - 300
             else:
@@ -367,7 +391,7 @@ class Half:
         top = item["gate"] == "top"
         for indices, net, level in item["gates"]:
             m1 = m.gate_pads(indices, level=level, top=top,
-                             span=(m.active.left, m.active.right))
+                             span=(m.active.left, m.active.right), pitch=LEVEL_PITCH)
             d.cuts("Via1", m1)
             self.bar(net, d.rect("Metal2", m1), row, direction=1 if top else -1)
         sides = item["strips"]
@@ -377,9 +401,11 @@ class Half:
                 self.bar(net, m.strap(indices, y, height=400, min_length=700, outside=True), row,
                          direction=1)
         else:
-            # bars whose tracks lie higher are placed higher
+            # bars whose tracks lie higher are placed higher, unless the
+            # source bar must run between two drain bars as a shield
             centre = base + h // 2
-            sides = sorted(sides, key=lambda side: self.channel_y[self.channel_of(side[1], centre)][side[1]])
+            if not item.get("shielded"):
+                sides = sorted(sides, key=lambda side: self.channel_y[self.channel_of(side[1], centre)][side[1]])
             n = len(sides)
             pitch = h // (n + 1)
             height = max(300, min(1000, pitch - 400))
@@ -570,7 +596,7 @@ class Half:
                 devices = [(box(b.left, lo, b.right, hi), "bar") for owner, b, *_ in self.bars
                            if owner != net and lo - 4000 < b.center().y < hi + 4000]
                 xs = [b.center().x for owner, b, *_ in self.bars if owner == net]
-                prefer = sum(xs) // len(xs) if xs else 5000
+                prefer = TRUNK_X.get(net, sum(xs) // len(xs) if xs else 5000)
                 for k in range(TRUNKS.get(net, 1)):
                     x = None
                     for right, extra in ((self.row_right, devices), (self.row_right + 15000, devices),
