@@ -35,8 +35,7 @@ PARTNER.update({v: k for k, v in PARTNER.items()})
 PARTNER_SPACE = 1500
 MARGIN = 500
 
-# Crossing of the input pair nets at the centre line. The pair's own-side
-# track starts at CROSS_FAR and the far-side track at CROSS_NEAR.
+# Start of the two tracks of a crossing, from the centre line
 CROSS_NEAR = 1000
 CROSS_FAR = 2600
 
@@ -59,11 +58,11 @@ ORDER = ["T", "R1", "C12", "R2", "C23", "R3", "C34", "R4", "C45", "R5", "C56", "
 # half in one channel beside the P-side track it pairs with
 CROSSINGS = [("T", "INN", "INP"), ("C12", "GPN", "GPP"), ("C12", "FOLDN", "FOLDP"),
              ("C23", "TOPN", "TOPP"), ("C23", "OUTN", "OUTP"), ("C34", "GNN", "GNP")]
-XMIN = {}
 NEAR = {(channel, near) for channel, near, _ in CROSSINGS}
+TRACK_START = {}
 for channel, near, far in CROSSINGS:
-    XMIN[(channel, near)] = CROSS_NEAR
-    XMIN[(channel, far)] = CROSS_FAR
+    TRACK_START[(channel, near)] = CROSS_NEAR
+    TRACK_START[(channel, far)] = CROSS_FAR
 
 # Edge pins: net, edge, preferred x of the centre, width
 EDGE_PINS = [
@@ -123,9 +122,8 @@ def split(name, kind, finger, l, ng, own, foreign, g, s, own_fingers, gate="top"
         drains = {k: ([k - 1, k] if k else [0]) for k in range(0, ng, 2)}
     best = None
     keys = sorted(drains)
-    for chosen in itertools.combinations(keys, len(keys) // 2 + 1):
-        for size in (len(chosen), len(chosen) - 1):
-            subset = chosen[:size]
+    for size in range(1, len(keys)):
+        for subset in itertools.combinations(keys, size):
             mine = [x for k in subset for x in drains[k]]
             if len(mine) != own_fingers:
                 continue
@@ -268,7 +266,6 @@ class Router:
     def __init__(self, drawing):
         self.drawing = drawing
         self.taken = []
-        self.vias = {}
 
     def free(self, b, net, extra=()):
         for other, owner in list(self.taken) + list(extra):
@@ -328,9 +325,8 @@ class Half:
         self.d = kit.Drawing(layout, self.cell)
         self.router = Router(self.d)
         self.bars = []
-        self.tracks = {}
-        self.track_x = {}
-        self.wells = []
+        self.landings = {}
+        self.row_right = 0
 
     # -----------------------------------------------------------------------
     # Vertical plan
@@ -381,24 +377,24 @@ class Half:
     # -----------------------------------------------------------------------
     # Devices
     # -----------------------------------------------------------------------
-    def bar(self, net, b, row, stacked=False, direction=0):
-        self.bars.append((net, b, row, stacked, direction))
+    def bar(self, net, b, stacked=False, direction=0):
+        self.bars.append((net, b, stacked, direction))
 
-    def place_mos(self, item, x, base, row):
+    def place_mos(self, item, x, base):
         d = self.d
-        m = kit.Mos(d, item["kind"], item["w"], item["l"], item["ng"], x - 0, base)
+        m = kit.Mos(d, item["kind"], item["w"], item["l"], item["ng"], x, base)
         h = m.active.height()
         top = item["gate"] == "top"
         for indices, net, level in item["gates"]:
             m1 = m.gate_pads(indices, level=level, top=top,
                              span=(m.active.left, m.active.right), pitch=LEVEL_PITCH)
             d.cuts("Via1", m1)
-            self.bar(net, d.rect("Metal2", m1), row, direction=1 if top else -1)
+            self.bar(net, d.rect("Metal2", m1), direction=1 if top else -1)
         sides = item["strips"]
         if item.get("outside"):
             for k, (indices, net) in enumerate(sides):
                 y = m.active.top + 500 + 650 * k
-                self.bar(net, m.strap(indices, y, height=400, min_length=700, outside=True), row,
+                self.bar(net, m.strap(indices, y, height=400, min_length=700, outside=True),
                          direction=1)
         else:
             # bars whose tracks lie higher are placed higher, unless the
@@ -413,10 +409,10 @@ class Half:
             for k, (indices, net) in enumerate(sides):
                 y = m.active.bottom + pitch * (k + 1)
                 y -= y % 5
-                self.bar(net, m.strap(indices, y, height=height), row)
-        return m.bbox, m.active
+                self.bar(net, m.strap(indices, y, height=height))
+        return m.active
 
-    def place_tap(self, item, x, base, row):
+    def place_tap(self, item, x, base):
         d = self.d
         cell = self.layout.create_cell(item["kind"], "SG13_dev",
                                        {"w": "1u", "l": f"{item['height'] / 1000}u"})
@@ -426,11 +422,10 @@ class Half:
         pad = box(x + 80, ym - 250, x + 920, ym + 250)
         d.rect("Metal1", pad)
         d.cuts("Via1", pad)
-        self.bar(item["net"], d.rect("Metal2", pad), row)
-        b = cell.bbox().moved(db.Vector(x, base))
-        return b, box(x, base, x + 1000, base + item["height"])
+        self.bar(item["net"], d.rect("Metal2", pad))
+        return box(x, base, x + 1000, base + item["height"])
 
-    def place_cap(self, item, x, base, row):
+    def place_cap(self, item, x, base):
         d = self.d
         cell = self.cap_cell()
         ox = x + 1600
@@ -443,10 +438,9 @@ class Half:
         self.stack(stack, "TopMetal1")
         d.rect("TopMetal1", box(ox + 490, base + 930, ox + 6490, base + 2570))
         for b, net in ((bottom, item["bottom"]), (stack, item["top"])):
-            self.bar(net, b, row, stacked=True)
+            self.bar(net, b, stacked=True)
             self.router.take(b, "stack " + net)
-        outline = box(ox - 1600, base - 600, ox + 6490, base + 4100)
-        return outline, outline
+        return box(ox - 1600, base - 600, ox + 6490, base + 4100)
 
     def stack(self, b, top):
         """Via stack from Metal2 up; cut arrays stay within 2 x 2 (V2.b1)."""
@@ -468,29 +462,28 @@ class Half:
         for row, items in ROWS.items():
             x = ROW_START[row]
             base = self.row_base[row]
-            stack = []
+            wells = []
             for item in items:
                 kind = item["type"]
                 if kind == "gap":
                     x += item["width"] - GAP
                     continue
                 if kind == "well":
-                    stack.append((item, []))
+                    wells.append((item, []))
                     continue
                 if kind == "end_well":
-                    spec, boxes = stack.pop()
-                    self.draw_well(spec, boxes)
+                    spec, actives = wells.pop()
+                    self.draw_well(spec, actives)
                     continue
                 if kind == "mos":
-                    outline, active = self.place_mos(item, x, base, row)
+                    active = self.place_mos(item, x, base)
                 elif kind == "tap":
-                    outline, active = self.place_tap(item, x, base, row)
+                    active = self.place_tap(item, x, base)
                 else:
-                    outline, active = self.place_cap(item, x, base, row)
-                if stack:
-                    stack[-1][1].append(active)
+                    active = self.place_cap(item, x, base)
+                if wells:
+                    wells[-1][1].append(active)
                 x = active.right + GAP
-            self.row_right = getattr(self, "row_right", 0)
             self.row_right = max(self.row_right, x)
 
     def draw_well(self, spec, actives):
@@ -519,7 +512,7 @@ class Half:
         return best[1]
 
     def land(self, net, channel, x, width):
-        self.track_x.setdefault((channel, net), []).append((x, width))
+        self.landings.setdefault((channel, net), []).append((x, width))
 
     def reserve(self):
         r = self.router
@@ -537,11 +530,11 @@ class Half:
         for net, edge, prefer, width in EDGE_PINS:
             channel = self.channel_of(net, self.top if edge == "top" else 0)
             yt = self.channel_y[channel][net]
-            tw = TRACK.get(net, 400)
+            track_width = TRACK.get(net, 400)
             if edge == "top":
-                y1, y2 = yt - tw // 2, self.top
+                y1, y2 = yt - track_width // 2, self.top
             else:
-                y1, y2 = 0, yt + tw // 2
+                y1, y2 = 0, yt + track_width // 2
             x = r.column(net, 400, self.row_right, y1, y2, width, prefer)
             r.vertical(net, x, y1, y2, width)
             self.land(net, channel, x, width)
@@ -556,27 +549,27 @@ class Half:
             return b.width() - min(STUB.get(net, 300), max(300, b.width() // 4))
 
         order = [entry for entry in sorted(self.bars, key=slack) if (slack(entry) < 2000) == narrow]
-        for net, b, row, stacked, direction in order:
+        for net, b, stacked, direction in order:
             yb = b.center().y
             channel = self.channel_of(net, yb, direction)
             yt = self.channel_y[channel][net]
-            tw = TRACK.get(net, 400)
-            sw = min(STUB.get(net, 300), max(300, b.width() // 4))
-            sw -= sw % 10
+            track_width = TRACK.get(net, 400)
+            stub_width = min(STUB.get(net, 300), max(300, b.width() // 4))
+            stub_width -= stub_width % 10
             if yt > yb:
-                y1, y2 = b.bottom, yt + tw // 2
+                y1, y2 = b.bottom, yt + track_width // 2
             else:
-                y1, y2 = yt - tw // 2, b.top
+                y1, y2 = yt - track_width // 2, b.top
             count = 1
             if net in STUB_PITCH:
                 count = max(1, b.width() // STUB_PITCH[net])
             for k in range(count):
                 prefer = b.left + b.width() * (2 * k + 1) // (2 * count)
-                x = r.column(net, b.left, b.right, y1, y2, sw, prefer)
-                r.vertical(net, x, y1, y2, sw)
+                x = r.column(net, b.left, b.right, y1, y2, stub_width, prefer)
+                r.vertical(net, x, y1, y2, stub_width)
                 if not stacked:
-                    self.d.cuts("Via2", box(x - sw // 2, b.bottom, x + sw // 2, b.top))
-                self.land(net, channel, x, sw)
+                    self.d.cuts("Via2", box(x - stub_width // 2, b.bottom, x + stub_width // 2, b.top))
+                self.land(net, channel, x, stub_width)
 
     def route_trunks(self):
         r = self.router
@@ -589,9 +582,9 @@ class Half:
             for lower, upper in zip(channels, channels[1:]):
                 ya = self.channel_y[lower][net]
                 yb = self.channel_y[upper][net]
-                tw = TRACK.get(net, 400)
-                sw = STUB.get(net, 300)
-                lo, hi = ya - tw // 2, yb + tw // 2
+                track_width = TRACK.get(net, 400)
+                stub_width = STUB.get(net, 300)
+                lo, hi = ya - track_width // 2, yb + track_width // 2
                 # keep trunks in the gaps between devices where one exists
                 devices = [(box(b.left, lo, b.right, hi), "bar") for owner, b, *_ in self.bars
                            if owner != net and lo - 4000 < b.center().y < hi + 4000]
@@ -602,29 +595,29 @@ class Half:
                     for right, extra in ((self.row_right, devices), (self.row_right + 15000, devices),
                                          (self.row_right, ())):
                         try:
-                            x = r.column(net, 400, right, lo, hi, sw, prefer + k * 12000, extra)
+                            x = r.column(net, 400, right, lo, hi, stub_width, prefer + k * 12000, extra)
                             break
                         except RuntimeError:
                             continue
                     if x is None:
                         raise RuntimeError(f"no trunk for {net}")
-                    r.vertical(net, x, ya - tw // 2, yb + tw // 2, sw)
-                    self.land(net, lower, x, sw)
-                    self.land(net, upper, x, sw)
+                    r.vertical(net, x, ya - track_width // 2, yb + track_width // 2, stub_width)
+                    self.land(net, lower, x, stub_width)
+                    self.land(net, upper, x, stub_width)
 
     def draw_tracks(self):
-        for (channel, net), landings in self.track_x.items():
+        for (channel, net), landings in self.landings.items():
             y = self.channel_y[channel][net]
-            tw = TRACK.get(net, 400)
+            track_width = TRACK.get(net, 400)
             x1 = min(x - w // 2 for x, w in landings)
             x2 = max(x + w // 2 for x, w in landings)
-            if (channel, net) in XMIN:
-                x1 = min(x1, XMIN[(channel, net)] - tw // 2)
+            if (channel, net) in TRACK_START:
+                x1 = min(x1, TRACK_START[(channel, net)] - track_width // 2)
             if net in SHARED:
                 x1 = 0
-            self.d.rect("Metal2", box(x1, y - tw // 2, x2, y + tw // 2))
+            self.d.rect("Metal2", box(x1, y - track_width // 2, x2, y + track_width // 2))
             for x, w in landings:
-                self.d.cuts("Via2", box(x - w // 2, y - tw // 2, x + w // 2, y + tw // 2))
+                self.d.cuts("Via2", box(x - w // 2, y - track_width // 2, x + w // 2, y + track_width // 2))
 
     def build(self):
         self.plan()
@@ -691,6 +684,7 @@ if __name__ == "__main__":
     os.makedirs("build/layout", exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
+    options.gds2_write_timestamps = False
     layout.write("build/layout/ota.gds", options)
     b = cell.bbox()
     print(f"ota {b.width() / 1000:.2f} x {b.height() / 1000:.2f} um, box {b}")
