@@ -111,8 +111,9 @@ def pair_half():
 def split(name, kind, finger, l, ng, own, foreign, g, s, own_fingers, gate="top"):
     """One PCell holding fingers of both devices of a pair on a common source.
 
-    The drain strips are shared between the two drains so that both sets of
-    fingers have the same centroid, or as near as the finger count allows.
+    The drain strips are dealt to the two drains so that both sets of
+    fingers have the same centroid, or as near as the finger count allows,
+    and then with as few neighbours of one drain as possible.
     """
     if ng % 2 == 0:
         sources = list(range(0, ng + 1, 2))
@@ -128,9 +129,10 @@ def split(name, kind, finger, l, ng, own, foreign, g, s, own_fingers, gate="top"
             if len(mine) != own_fingers:
                 continue
             theirs = [x for k in keys if k not in subset for x in drains[k]]
-            skew = abs(sum(mine) / len(mine) - sum(theirs) / len(theirs))
-            if best is None or skew < best[0]:
-                best = (skew, subset)
+            skew = round(abs(sum(mine) / len(mine) - sum(theirs) / len(theirs)), 6)
+            runs = sum((k in subset) == (j in subset) for k, j in zip(keys, keys[1:]))
+            if best is None or (skew, runs) < best[0]:
+                best = ((skew, runs), subset)
     subset = best[1]
     item = mos(name, kind, finger * ng, l, ng, None, g, s, gate=gate)
     item["strips"] = [(sorted(subset), own), (sources, s),
