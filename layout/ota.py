@@ -25,7 +25,7 @@ STUB_PITCH = {"VDDA": 4500, "VSS": 4000, "TAIL": 3000, "FOLDP": 2500,
               "FOLDN": 2500, "TOPP": 3000, "TOPN": 3000}
 TRUNKS = {"VDDA": 2, "VSS": 2}
 # the fold trunks stay beside the input pair to keep its crossing tracks short
-TRUNK_X = {"FOLDP": 7000, "FOLDN": 7000}
+TRUNK_X = {"FOLDP": 12000, "FOLDN": 12000}
 
 SPACE = 250
 # Metal3 of the two sides of one signal is kept this far apart where it can be
@@ -67,7 +67,7 @@ for channel, near, far in CROSSINGS:
 # Edge pins: net, edge, preferred x of the centre, width
 EDGE_PINS = [
     ("INP", "top", 5000, 600),
-    ("OUTP", "top", 40000, 600),
+    ("OUTP", "top", 12500, 600),
     ("VDDA", "bottom", 4000, 2400),
     ("VSS", "bottom", 8000, 2400),
     ("VBP", "bottom", 11000, 600),
@@ -185,11 +185,11 @@ ROWS = {
     ],
     "R2": [
         well("VDDA", centre=True),
+        tap("ntap1", "VDDA", 6000),
+        *units("XMPC", "pmos", 6, 0.2, 4, ("OUTP", "GPP", "TOPP"), ("OUTN", "GPN", "TOPN")),
         tap("ntap1", "VDDA", 8000),
         split("XMPS", "pmos", 10, 0.5, 32, "TOPP", "TOPN", "VBP", "VDDA", 16),
         tap("ntap1", "VDDA", 8000),
-        *units("XMPC", "pmos", 6, 0.2, 4, ("OUTP", "GPP", "TOPP"), ("OUTN", "GPN", "TOPN")),
-        tap("ntap1", "VDDA", 6000),
         end_well(),
     ],
     "R3": [
@@ -214,11 +214,11 @@ ROWS = {
         end_well(),
     ],
     "R4": [
+        *units("XMNC", "nmos", 2, 0.3, 4, ("OUTP", "GNP", "FOLDP"), ("OUTN", "GNN", "FOLDN")),
+        tap("ptap1", "VSS", 2500),
         split("XMSC", "nmos", 2.5, 0.5, 8, "FOLDP", "FOLDN", "CMFB", "VSS", 4, gate="bottom"),
         tap("ptap1", "VSS", 2500),
         split("XMSK", "nmos", 2.5, 0.5, 23, "FOLDP", "FOLDN", "VBN", "VSS", 12, gate="bottom"),
-        tap("ptap1", "VSS", 2500),
-        *units("XMNC", "nmos", 2, 0.3, 4, ("OUTP", "GNP", "FOLDP"), ("OUTN", "GNN", "FOLDN")),
         tap("ptap1", "VSS", 2500),
     ],
     "R5": [
@@ -253,7 +253,7 @@ ROWS = {
         tap("ptap1", "VSS", 2500),
     ],
 }
-ROW_START = {"R1": 1200, "R2": 3300, "R3": 4700, "R4": 600, "R5": 600, "R6": 600}
+ROW_START = {"R1": 1200, "R2": 3300, "R3": 4700, "R4": 3300, "R5": 600, "R6": 600}
 GAP = 1400
 # gate contact rows of the input pair pulled apart for less INP to INN coupling
 LEVEL_PITCH = 1000
@@ -550,7 +550,7 @@ class Half:
             net, b = entry[0], entry[1]
             return b.width() - min(STUB.get(net, 300), max(300, b.width() // 4))
 
-        order = [entry for entry in sorted(self.bars, key=slack) if (slack(entry) < 2000) == narrow]
+        order = [entry for entry in sorted(self.bars, key=slack) if (slack(entry) < 4000) == narrow]
         for net, b, stacked, direction in order:
             yb = b.center().y
             channel = self.channel_of(net, yb, direction)
@@ -594,8 +594,8 @@ class Half:
                 prefer = TRUNK_X.get(net, sum(xs) // len(xs) if xs else 5000)
                 for k in range(TRUNKS.get(net, 1)):
                     x = None
-                    for right, extra in ((self.row_right, devices), (self.row_right + 15000, devices),
-                                         (self.row_right, ())):
+                    for right, extra in ((self.row_right, devices), (self.row_right, ()),
+                                         (self.row_right + 15000, ())):
                         try:
                             x = r.column(net, 400, right, lo, hi, stub_width, prefer + k * 12000, extra)
                             break
