@@ -28,7 +28,7 @@ test: setup meas layout signoff
 # the gate fingers of each transistor joined
 layout:
 	$(PYTHON) layout/cint1.py $(LAYOUT)
-	$(SIGNOFF) extract signoff/cint1.toml cint1
+	$(SIGNOFF) extract -D netlist= signoff/cint1.toml cint1
 	$(PYTHON) layout/merge.py build/extracted/cint1.spice $(LAYOUT)/cint1.spice $(LAYOUT)/cint1.wells
 
 meas:

@@ -63,9 +63,10 @@ class Placed:
 class Channel:
     """Horizontal Metal3 tracks between a lower and an upper row of pieces.
 
-    Each net takes one track and every pin reaches it by a Metal4 stub. The
-    nets of one group may take their tracks in any order, and the first order
-    in which no two stubs meet is drawn.
+    Each net takes one track and every pin reaches it by a Metal4 stub. A
+    net of the Q path shares the row of its I mirror, so the wiring of the two
+    paths is one mirror image. The rows of one group may come in any order, and
+    the first order in which no two stubs meet is drawn.
     """
 
     def __init__(self, drawing, bottom, top):
@@ -76,8 +77,10 @@ class Channel:
         self.tracks = {}
         self.every = []
 
-    def add(self, net, pins, width=SIGNAL, extend=(), group=None):
-        self.nets.append({"net": net, "pins": pins, "width": width, "extend": extend, "group": group})
+    def add(self, net, pins, width=SIGNAL, extend=(), group=None, twin=None):
+        """One row: net with its pins, and optionally twin = (net, pins, extend) beside it."""
+        parts = [(net, pins, extend)] + ([twin] if twin else [])
+        self.nets.append({"net": net, "parts": parts, "width": width, "group": group})
 
     def centres(self, order):
         y = self.bottom + MARGIN
@@ -95,9 +98,10 @@ class Channel:
     def clashes(order, centres):
         stubs = []
         for item, centre in zip(order, centres):
-            for metal, pin in item["pins"]:
-                y = pin.center().y
-                stubs.append((item["net"], pin.center().x, min(y, centre), max(y, centre)))
+            for net, pins, extend in item["parts"]:
+                for metal, pin in pins:
+                    y = pin.center().y
+                    stubs.append((net, pin.center().x, min(y, centre), max(y, centre)))
         found = []
         for i, (net, x, low, high) in enumerate(stubs):
             for other, ox, olow, ohigh in stubs[i + 1:]:
@@ -114,7 +118,7 @@ class Channel:
         for group in groups:
             slots = [i for i, item in enumerate(order) if item["group"] == group]
             members = [order[i] for i in slots]
-            names = {m["net"] for m in members}
+            names = {part[0] for m in members for part in m["parts"]}
             for trial in itertools.permutations(members):
                 for slot, item in zip(slots, trial):
                     order[slot] = item
@@ -132,14 +136,15 @@ class Channel:
         d = self.drawing
         order = self.arrange()
         for item, centre in zip(order, self.centres(order)):
-            net, width = item["net"], item["width"]
-            xs = [b.center().x for m, b in item["pins"]] + list(item["extend"])
-            left, right = min(xs) - SIGNAL, max(xs) + SIGNAL
-            track = d.rect("Metal3", kit.box(left, centre - width // 2, right, centre + width // 2))
-            self.tracks[net] = track
-            self.every.append((net, track))
-            for pin in item["pins"]:
-                self.stub(pin, centre)
+            width = item["width"]
+            for net, pins, extend in item["parts"]:
+                xs = [b.center().x for m, b in pins] + list(extend)
+                left, right = min(xs) - SIGNAL, max(xs) + SIGNAL
+                track = d.rect("Metal3", kit.box(left, centre - width // 2, right, centre + width // 2))
+                self.tracks[net] = track
+                self.every.append((net, track))
+                for pin in pins:
+                    self.stub(pin, centre)
 
     def stub(self, pin, centre):
         d = self.drawing
@@ -188,8 +193,9 @@ def cint1(layout):
     sides = [("IP", "I"), ("IN", "I"), ("QN", "Q"), ("QP", "Q")]
     ch3_nets = ["VSS", "VDDA", "VCM", "VBP", "VBPC", "VBNC", "VBN", "P1", "P1B", "P2", "P2B"]
     ch2_globals = ["VSS", "VDDA", "VCM", "VCMI", "P2DV", "P1", "P1D", "P1DB", "P2", "P2D", "P2DB"]
+    mirror = {"IP": "QP", "IN": "QN"}
     ch1_order = []
-    for name, _ in sides:
+    for name in mirror:
         ch1_order += ["VSS", "R" + name, "VSS", "S" + name, "VSS",
                       "D%sA" % name, "D%sB" % name, "W1" + name, "SW1" + name]
     ch1_order += ["P2DV"]
@@ -198,7 +204,7 @@ def cint1(layout):
         return 2 * MARGIN + count * PITCH + rails * (RAIL - SIGNAL)
 
     h3 = height(len(ch3_nets), 2)
-    h2 = height(len(ch2_globals) + 4 + 8, 2)
+    h2 = height(len(ch2_globals) + 9, 2)
     h1 = height(len(ch1_order), 0)
     y_ota = h3
     y_side = y_ota + ho + h2
@@ -237,6 +243,9 @@ def cint1(layout):
     # ---------------------------------------------------------------------------
     # Channel 1: capacitors to switch groups
     # ---------------------------------------------------------------------------
+    def q_net(net, name):
+        return net.replace(name, mirror[name])
+
     ch1 = Channel(d, y_side + max(hs, hv), y_caps)
     for net in ch1_order:
         if net == "VSS":
@@ -245,22 +254,32 @@ def cint1(layout):
         elif net == "P2DV":
             ch1.add(net, [vcm.pin("P2DV", "top")], extend=(spines["P2DV"],))
         else:
-            side = next(s for s, _ in sides if net.endswith(s) or net[1:3] == s)
-            group = None if net[0] in "RS" else side
-            ch1.add(net, [array.pin(net, "bottom"), placed_sides[side].pin(net, "top")], group=group)
+            name = next(s for s in mirror if net.endswith(s) or net[1:3] == s)
+            twin = q_net(net, name)
+            group = None if net[0] in "RS" else name
+            ch1.add(net, [array.pin(net, "bottom"), placed_sides[name].pin(net, "top")], group=group,
+                    twin=(twin, [array.pin(twin, "bottom"), placed_sides[mirror[name]].pin(twin, "top")], ()))
     ch1.draw()
 
     # ---------------------------------------------------------------------------
     # Channel 2: switch groups to OTAs, and the groups' own lines
     # ---------------------------------------------------------------------------
     ch2 = Channel(d, y_ota + ho, y_side)
-    for name, path in sides:
-        ch2.add("S" + name, [placed_sides[name].pin("S" + name, "bottom"), otas[path].pin("S" + name, "top")],
-                group=path)
-        ch2.add("W1" + name, [placed_sides[name].pin("W1" + name, "bottom"), otas[path].pin("W1" + name, "top")],
-                group=path)
-    for name, path in sides:
-        ch2.add("X" + name, [placed_sides[name].pin("X" + name, "bottom")], extend=(left if path == "I" else right,))
+    for name in mirror:
+        q = mirror[name]
+        ch2.add("VSS", [], extend=(spines["VSS"], right))
+        ch2.add("S" + name, [placed_sides[name].pin("S" + name, "bottom"), otas["I"].pin("S" + name, "top")],
+                twin=("S" + q, [placed_sides[q].pin("S" + q, "bottom"), otas["Q"].pin("S" + q, "top")], ()))
+    ch2.add("VSS", [], extend=(spines["VSS"], right))
+    for name in mirror:
+        q = mirror[name]
+        ch2.add("W1" + name, [placed_sides[name].pin("W1" + name, "bottom"), otas["I"].pin("W1" + name, "top")],
+                group="I", twin=("W1" + q, [placed_sides[q].pin("W1" + q, "bottom"),
+                                            otas["Q"].pin("W1" + q, "top")], ()))
+    for name in mirror:
+        q = mirror[name]
+        ch2.add("X" + name, [placed_sides[name].pin("X" + name, "bottom")], extend=(left,),
+                twin=("X" + q, [placed_sides[q].pin("X" + q, "bottom")], (right,)))
     for net in ch2_globals:
         pins = [placed_sides[s].pin(net, "bottom") for s, _ in sides if net in placed_sides[s].pins]
         if net in vcm.pins and net != "P2DV":
