@@ -268,7 +268,13 @@ foreach state 2 1
   * Common-mode loop gain at the CMFB node
   * ---------------------------------------------------------------------------
   foreach sd i q
-    set cf = xdut.xota{$sd}.cmfb
+    * literal names, so that they follow the netlist's names
+    strcmp other $sd "i"
+    if $other = 0
+      set cf = xdut.xotai.cmfb
+    else
+      set cf = xdut.xotaq.cmfb
+    end
     set op = w1{$sd}p
     set on = w1{$sd}n
     alter @f.xcb{$sd}.fcm[gain] = 2
