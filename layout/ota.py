@@ -518,6 +518,7 @@ class Half:
 
     def reserve(self):
         r = self.router
+        # Metal3 stays off the centre line, where it would meet its mirror image
         r.take(box(-1000, 0, 150, self.top), "centre")
         for channel, near, far in CROSSINGS:
             ys = self.channel_y[channel]
