@@ -491,3 +491,55 @@ circuit (commit e6dccc6) then showed the W2 common mode 16 to 38 mV below VCM at
 rose from 0.34 to 2.28 us against the 2 us row. The CMFB transfer's charge injection was
 balanced for the P1 edges, and P1DB carries a much larger load. The change was reverted,
 and the W2Q case stays on the open-item list.
+
+29 The bootstraps without their wire loads passed 1.32 V at tt
+===============================================================
+
+A drawn cell holds no estimated wire load, so the bootstraps' loads on TOP, BOT and the
+gate, and the well capacitance on BOT, had to leave bootsw and bootvcm. With only the TOP
+load moved onto the gate and the BOT loads dropped, the switch bench read 1.342 V at tt,
+-20 C and 1.327 V at tt, 85 C (XMPU, XMNK, XMNS), because the rising CK kicks HOLD and BOT
+further when BOT carries less capacitance. The loads now stand beside each instance in
+cint2, the quantizer and the switch bench, on the inner plates by hierarchical name, and
+every figure of the switch bench is again what it was (1.3065 V at tt, -20 C; commit
+23f8712).
+
+30 The first capacitor array swapped bottom plates in its right half
+====================================================================
+
+The first drawing of the array built its right half as the mirror of the left with I and
+Q exchanged. The cross branch does not follow that exchange (IP takes SW1QN, but QP takes
+SW1IP), so LVS found 29 merged capacitors against 20 and 30 nets against 25, with some
+cross and input units on the wrong or no bottom plate. Each half now takes its bottom nets
+from its own sides, and LVS matched (scratch DRC and LVS run of the array before commit
+91e9935).
+
+31 The first array's top-plate wiring was heavy
+===============================================
+
+Extraction of the first array gave each summing node 235 fF and each right plate 300 fF
+of wiring, and bottom-plate rows 0.3 um apart coupled DINA to DQNA by 22 fF and W1IP to
+W1QP by 42 fF. Coaxial shields at 0.25 um and a detour over the top and down the sides
+caused it. Wider spacing, exits through the trunks' own channels and a sheet that opens
+over the trunks brought the figures to 84 to 95 fF and 122 to 132 fF (commits 677d2a8 to
+e441ca7), still far above the 4 and 10 fF the schematic had assumed (design failure 34).
+
+32 The first OTA drawing put the input pair in the wrong well
+=============================================================
+
+LVS of the first OTA found two PMOS bodies on VDDA and TAIL unmatched: the pair, whose
+bulk the schematic ties to TAIL, had been drawn in the VDDA well. The pair now sits in a
+TAIL well of its own with n-taps, 3 um from the tail's well. The same run failed LU.a,
+P+ active more than 20 um from an n-tap in the 25 to 28 um rows of the tail and the top
+sources, which now have taps at both ends (scratch DRC and LVS run, commit a5183a8).
+
+33 The interdigitated OTA coupled its fold nodes and loaded its outputs
+=======================================================================
+
+Interdigitating the sinks and sources across the two halves (commit 11ddad5) put
+adjacent drain bars on FOLDP and FOLDN, which extraction coupled by 66 fF, with 145 fF of
+wiring on each. The source bar now runs between the drain bars and a VSS track between the
+fold tracks, for 10 fF. Trunks around the row ends gave each output 98 fF, and the
+extracted OTA's unity-gain frequency fell from 296 to 230 MHz (ota bench at tt, scratch
+configuration); cascodes and output pins moved to the centre line bring 70 fF and 250 MHz
+(commit 9c8fb30).
