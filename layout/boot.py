@@ -261,11 +261,11 @@ BOOTVCM = {"cap": 22, "mnb": 6, "mpc": 2, "mpu": 2, "mpt": 8, "mni": 2,
 WELLS = {}
 
 
-def draw_boot(layout, name, size, inp, out):
+def draw_boot(layout, name, size, inp, out, out_edge="top"):
     """One bootstrap: the NMOS row below, the PMOS row above, the cap over both.
 
     inp is the input net (IN or VCM) and out the boosted node (GATE or PHASE).
-    Ports VDDA, VSS, CK, CKB and inp lie on the bottom edge, out on the top.
+    Ports VDDA, VSS, CK, CKB and inp lie on the bottom edge, out on out_edge.
     """
     cell = layout.create_cell(name)
     d = kit.Drawing(layout, cell)
@@ -358,7 +358,7 @@ def draw_boot(layout, name, size, inp, out):
         x = xs[net]
         ys = [c.tap_column(net, x) for c in (chan_a, chan_b) if net in c.track]
         y1, y2 = min(ys) - PAD // 2, max(ys) + PAD // 2
-        if net == out:
+        if net == out and out_edge == "top":
             y2 = outline.top
             p = box(x - COLUMN // 2, y2 - 1000, x + COLUMN // 2, y2)
         elif net != "HOLD":
@@ -406,7 +406,7 @@ def draw_bootsw(layout):
 def draw_bootvcm(layout):
     key = (id(layout), "bootvcm")
     if key not in _DRAWN:
-        _DRAWN[key] = to_origin(*draw_boot(layout, "bootvcm", BOOTVCM, "VCM", "PHASE"))
+        _DRAWN[key] = to_origin(*draw_boot(layout, "bootvcm", BOOTVCM, "VCM", "PHASE", "bottom"))
     return _DRAWN[key]
 
 

@@ -26,14 +26,18 @@ db = kit.db
 # Rules of the wiring
 # ---------------------------------------------------------------------------
 SIGNAL = 400          # track and stub width
+TOP_PLATE = 300       # top-plate track width
 PITCH = 1000          # track pitch
 RAIL = 2000           # supply track width
 MARGIN = 1500         # between a row's edge and the first track
 STUB_SPACE = 700      # least distance between two stubs' centres
+CLEAR = 500           # added room on each side of a top-plate track
 
 SUPPLIES = ("VDDA", "VSS")
 # top-plate nets, shielded by VSS tracks on both sides
 SHIELDED = ("SIP", "SIN", "SQP", "SQN", "RIP", "RIN", "RQP", "RQN")
+# a VSS track that no pin reaches, between quiet lines and phases
+SHIELD = "VSS shield"
 
 
 class Placed:
@@ -77,16 +81,16 @@ class Channel:
         self.tracks = {}
         self.every = []
 
-    def add(self, net, pins, width=SIGNAL, extend=(), group=None, twin=None):
+    def add(self, net, pins, width=SIGNAL, extend=(), group=None, twin=None, clear=0):
         """One row: net with its pins, and optionally twin = (net, pins, extend) beside it."""
         parts = [(net, pins, extend)] + ([twin] if twin else [])
-        self.nets.append({"net": net, "parts": parts, "width": width, "group": group})
+        self.nets.append({"net": net, "parts": parts, "width": width, "group": group, "clear": clear})
 
     def centres(self, order):
         y = self.bottom + MARGIN
         found = []
         for item in order:
-            step = max(PITCH, item["width"] + PITCH - SIGNAL)
+            step = max(PITCH, item["width"] + PITCH - SIGNAL) + 2 * item["clear"]
             centre = y + step // 2
             found.append(centre - centre % 5)
             y += step
@@ -191,21 +195,23 @@ def cint1(layout):
     gap = 4000
 
     sides = [("IP", "I"), ("IN", "I"), ("QN", "Q"), ("QP", "Q")]
-    ch3_nets = ["VSS", "VDDA", "VCM", "VBP", "VBPC", "VBNC", "VBN", "P1", "P1B", "P2", "P2B"]
-    ch2_globals = ["VSS", "VDDA", "VCM", "VCMI", "P2DV", "P1", "P1D", "P1DB", "P2", "P2D", "P2DB"]
+    # The bias lines and VCMI keep a VSS track between them and the phases. VBN
+    # has a high source impedance, and an edge of P1 coupled into it moved the
+    # output common mode of both OTAs by 70 mV in P2.
+    ch3_nets = ["VSS", "VDDA", "VCM", "VBP", "VBPC", "VBNC", "VBN", SHIELD, "P1", "P1B", "P2", "P2B"]
+    ch2_globals = ["VSS", "VDDA", "VCM", "VCMI", SHIELD, "P1", "P1D", "P1DB", "P2", "P2DB", "P2D", "P2DV"]
     mirror = {"IP": "QP", "IN": "QN"}
     ch1_order = []
     for name in mirror:
         ch1_order += ["VSS", "R" + name, "VSS", "S" + name, "VSS",
                       "D%sA" % name, "D%sB" % name, "W1" + name, "SW1" + name]
-    ch1_order += ["P2DV"]
 
-    def height(count, rails):
-        return 2 * MARGIN + count * PITCH + rails * (RAIL - SIGNAL)
+    def height(count, rails, plates=0):
+        return 2 * MARGIN + count * PITCH + rails * (RAIL - SIGNAL) + plates * 2 * CLEAR
 
     h3 = height(len(ch3_nets), 2)
-    h2 = height(len(ch2_globals) + 9, 2)
-    h1 = height(len(ch1_order), 0)
+    h2 = height(len(ch2_globals) + 9, 2, 2)
+    h1 = height(len(ch1_order), 0, 4)
     y_ota = h3
     y_side = y_ota + ho + h2
     y_caps = y_side + max(hs, hv) + h1
@@ -238,7 +244,7 @@ def cint1(layout):
     left = min(p.bbox.left for p in [*otas.values(), *placed_sides.values(), vcm, array]) - 3 * gap
     right = max(p.bbox.right for p in [*otas.values(), *placed_sides.values(), vcm, array]) + 3 * gap
     spines = {"VSS": left + 1500, "VDDA": left + 4500, "VCM": left + 6500, "P1": left + 7500,
-              "P2": left + 8500, "P2DV": left + 9500}
+              "P2": left + 8500}
 
     # ---------------------------------------------------------------------------
     # Channel 1: capacitors to switch groups
@@ -251,14 +257,14 @@ def cint1(layout):
         if net == "VSS":
             pins = [] if ch1.nets else [array.pin("VSS", "bottom")]
             ch1.add(net, pins, extend=(spines["VSS"], right))
-        elif net == "P2DV":
-            ch1.add(net, [vcm.pin("P2DV", "top")], extend=(spines["P2DV"],))
         else:
             name = next(s for s in mirror if net.endswith(s) or net[1:3] == s)
             twin = q_net(net, name)
-            group = None if net[0] in "RS" else name
+            plate = net in SHIELDED
+            group = None if plate else name
             ch1.add(net, [array.pin(net, "bottom"), placed_sides[name].pin(net, "top")], group=group,
-                    twin=(twin, [array.pin(twin, "bottom"), placed_sides[mirror[name]].pin(twin, "top")], ()))
+                    twin=(twin, [array.pin(twin, "bottom"), placed_sides[mirror[name]].pin(twin, "top")], ()),
+                    width=TOP_PLATE if plate else SIGNAL, clear=CLEAR if plate else 0)
     ch1.draw()
 
     # ---------------------------------------------------------------------------
@@ -269,7 +275,8 @@ def cint1(layout):
         q = mirror[name]
         ch2.add("VSS", [], extend=(spines["VSS"], right))
         ch2.add("S" + name, [placed_sides[name].pin("S" + name, "bottom"), otas["I"].pin("S" + name, "top")],
-                twin=("S" + q, [placed_sides[q].pin("S" + q, "bottom"), otas["Q"].pin("S" + q, "top")], ()))
+                twin=("S" + q, [placed_sides[q].pin("S" + q, "bottom"), otas["Q"].pin("S" + q, "top")], ()),
+                width=TOP_PLATE, clear=CLEAR)
     ch2.add("VSS", [], extend=(spines["VSS"], right))
     for name in mirror:
         q = mirror[name]
@@ -281,11 +288,14 @@ def cint1(layout):
         ch2.add("X" + name, [placed_sides[name].pin("X" + name, "bottom")], extend=(left,),
                 twin=("X" + q, [placed_sides[q].pin("X" + q, "bottom")], (right,)))
     for net in ch2_globals:
+        if net == SHIELD:
+            ch2.add("VSS", [], extend=(spines["VSS"], right))
+            continue
         pins = [placed_sides[s].pin(net, "bottom") for s, _ in sides if net in placed_sides[s].pins]
-        if net in vcm.pins and net != "P2DV":
+        if net in vcm.pins:
             pins.append(vcm.pin(net, "bottom"))
         width = RAIL if net in SUPPLIES else SIGNAL
-        extend = (spines[net],) if net in spines else (left,)
+        extend = (spines[net],) if net in spines else () if net == "P2DV" else (left,)
         ch2.add(net, pins, width, extend)
     ch2.draw()
 
@@ -294,6 +304,9 @@ def cint1(layout):
     # ---------------------------------------------------------------------------
     ch3 = Channel(d, 0, y_ota)
     for net in ch3_nets:
+        if net == SHIELD:
+            ch3.add("VSS", [], extend=(spines["VSS"], right))
+            continue
         pins = [otas[p].pin(net, "bottom") for p in "IQ"]
         width = RAIL if net in SUPPLIES else SIGNAL
         ch3.add(net, pins, width, (spines.get(net, left), right))
