@@ -26,7 +26,7 @@ CHANNEL      = 2 * EDGE + 3 * TRUNK_PITCH
 STUB         = 1640
 STUB_SHIFT   = 1640
 TRACK_PITCH  = 1200
-WIRE         = 300
+WIRE         = 200
 WALL         = 300
 PIN_W        = 600
 PIN_H        = 1000
@@ -37,7 +37,7 @@ BOTTOM_ROW0  = 1600
 BOTTOM_PITCH = 1400
 BAND_LOW     = BOTTOM_ROW0 + 15 * BOTTOM_PITCH + 1150
 Y_DUMMY_LOW  = BAND_LOW + 2400
-TOP_PITCH    = 1600
+TOP_PITCH    = 3600
 
 
 def row_y(r):
@@ -45,8 +45,8 @@ def row_y(r):
 
 
 BAND_HIGH = row_y(ROWS) + PLATE + 2400
-TOP_ROW0  = BAND_HIGH + 1600
-TOP_EDGE  = TOP_ROW0 + 7 * TOP_PITCH + 950
+TOP_ROW0  = BAND_HIGH + TOP_PITCH
+TOP_EDGE  = TOP_ROW0 + 8 * TOP_PITCH - TOP_PITCH // 2 + WALL // 2
 
 # ---------------------------------------------------------------------------
 # Nets and pattern
@@ -251,19 +251,16 @@ def draw(layout):
         # Channel walls. The sheet opens over the trunks, which keeps a third
         # of their capacitance off the summing nodes.
         for m in range(4):
-            for w in range(4):
-                ut = channel[m] + EDGE + TRUNK_PITCH * w
-                holes.insert(h.box(ut - 800, row_y(-1), ut + 800, row_y(ROWS) + PLATE))
+            holes.insert(h.box(channel[m], row_y(-1), channel[m] + CHANNEL,
+                               row_y(ROWS) + PLATE))
             exits = {PINS[n][0] for n in TOP_PAIRS}
             for w in range(5):
                 uw = channel[m] + EDGE + TRUNK_PITCH * w - TRUNK_PITCH // 2
                 low = BAND_LOW + 600
                 if m in exits and uw - channel[m] - EDGE in EXIT_WALLS:
                     low = 0
-                h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, BAND_HIGH - 600)
-                stitches = [BAND_LOW + 1200, BAND_HIGH - 1200]
-                stitches += [row_y(r) + PLATE + GAP // 2 for r in range(-1, ROWS)]
-                for ys in stitches:
+                h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, TOP_EDGE - 600)
+                for ys in (BAND_LOW + 1200, BAND_HIGH - 1200):
                     h.cut("Via4", uw, ys)
 
         # dummy ring, both plates on VSS
