@@ -25,6 +25,7 @@ EDGE         = 1880    # keeps a far stub's pad 1.64 um from the other plate
 CHANNEL      = 2 * EDGE + 3 * TRUNK_PITCH
 STUB         = 1640
 STUB_SHIFT   = 1640
+LANDING      = 910     # stub via beside the plate, 0.6 um clear of its Metal5
 TRACK_PITCH  = 1200
 WIRE         = 200
 WALL         = 300
@@ -221,19 +222,21 @@ def draw(layout):
             m = j // 2
             names = [h.net(n) for n in CHANNEL_NETS["P" if m in (0, 3) else "N"]]
             t = channel[m] + EDGE + TRUNK_PITCH * names.index(top)
+            # The top plate drops to Metal3 just outside its bottom plate, because
+            # TopMetal1 stubs across the channel couple strongly to each other.
             # The inner column's stub runs below the plate centre and the outer
-            # column's above it, so the two stubs of a row cross the channel apart.
+            # column's above it.
             yc = y + PLATE // 2
             if j % 2 == 0:
                 ys = yc - STUB_SHIFT
-                h.rect("TopMetal1", u + PLATE - 1000, ys - STUB // 2, t + STUB // 2,
-                       ys + STUB // 2)
+                ul = u + PLATE + LANDING
             else:
                 ys = yc + STUB_SHIFT
-                h.rect("TopMetal1", t - STUB // 2, ys - STUB // 2, u + 1000, ys + STUB // 2)
-            h.stack("Metal4", "TopMetal1", t, ys)
-            holes.insert(box(h.x(t) - 310 - CLEAR, ys - 310 - CLEAR,
-                             h.x(t) + 310 + CLEAR, ys + 310 + CLEAR))
+                ul = u - LANDING
+            h.rect("TopMetal1", u + PLATE // 2, ys - STUB // 2, ul, ys + STUB // 2)
+            h.stack("Metal3", "TopMetal1", ul, ys)
+            h.rect("Metal3", ul, ys - WIRE // 2, t, ys + WIRE // 2)
+            h.stack("Metal3", "Metal4", t, ys)
             trunk_low[(t, top)] = min(trunk_low.get((t, top), ys), ys)
 
             order = track_order(pattern, j, h.sign)
@@ -259,6 +262,10 @@ def draw(layout):
                 low = BAND_LOW + 600
                 if m in exits and uw - channel[m] - EDGE in EXIT_WALLS:
                     low = 0
+                # the outer walls give way to the stub landings beside the plates
+                if w in (0, 4):
+                    h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, row_y(0) - 600)
+                    low = row_y(ROWS) + 600
                 h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, TOP_EDGE - 600)
                 for ys in (BAND_LOW + 1200, BAND_HIGH - 1200):
                     h.cut("Via4", uw, ys)
