@@ -55,7 +55,7 @@ TOP_EDGE  = TOP_ROW0 + 8 * TOP_PITCH - TOP_PITCH // 2 + WALL // 2
 OPPOSITE = {"IP": "IN", "IN": "IP", "QP": "QN", "QN": "QP"}
 CROSS    = {"IP": "QN", "IN": "QP", "QP": "IP", "QN": "IN"}
 
-TOP_PAIRS    = ["SIP", "RIP", "SIN", "RIN"]
+TOP_PAIRS    = ["RIP", "RIN", "SIP", "SIN"]
 BOTTOM_PAIRS = ["W1IP", "DIPA", "DIPB", "SW1IP", "W1IN", "DINA", "DINB", "SW1IN"]
 
 # trunks of a channel, nearest the axis first
@@ -263,9 +263,15 @@ def draw(layout):
                 if m in exits and uw - channel[m] - EDGE in EXIT_WALLS:
                     low = 0
                 # the outer walls give way to the stub landings beside the plates
+                # and step out to the plate edge, between the trunks and the columns
                 if w in (0, 4):
-                    h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, row_y(0) - 600)
-                    low = row_y(ROWS) + 600
+                    ue = channel[m] if w == 0 else channel[m] + CHANNEL
+                    y1, y2 = row_y(0) - 600, row_y(ROWS) + 600
+                    h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, y1)
+                    h.rect("Metal4", ue - WALL // 2, y1 - WALL, ue + WALL // 2, y2 + WALL)
+                    h.rect("Metal4", ue, y1 - WALL, uw, y1)
+                    h.rect("Metal4", ue, y2, uw, y2 + WALL)
+                    low = y2
                 h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, TOP_EDGE - 600)
                 for ys in (BAND_LOW + 1200, BAND_HIGH - 1200):
                     h.cut("Via4", uw, ys)
