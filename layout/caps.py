@@ -21,7 +21,7 @@ CLEAR        = 600     # VSS sheet to other nets, the wide-metal space of M5.f
 PITCH_Y      = PLATE + GAP
 ROWS         = 7
 TRUNK_PITCH  = 2000
-EDGE         = 1880    # keeps a far stub's pad 1.64 um from the other plate
+EDGE         = 1880    # first trunk, clear of the stub landings
 CHANNEL      = 2 * EDGE + 3 * TRUNK_PITCH
 STUB         = 1640
 STUB_SHIFT   = 1640
@@ -29,6 +29,7 @@ LANDING      = 910     # stub via beside the plate, 0.6 um clear of its Metal5
 TRACK_PITCH  = 1200
 WIRE         = 200
 WALL         = 300
+THIN         = 200     # channel walls, widened only under their Via4 stitches
 PIN_W        = 600
 PIN_H        = 1000
 JOG_NEAR     = 400     # where an I bus and its Q mirror cross at the axis
@@ -59,7 +60,7 @@ TOP_PAIRS    = ["RIP", "RIN", "SIP", "SIN"]
 BOTTOM_PAIRS = ["W1IP", "DIPA", "DIPB", "SW1IP", "W1IN", "DINA", "DINB", "SW1IN"]
 
 # trunks of a channel, nearest the axis first
-CHANNEL_NETS = {"P": ["RQP", "SQP", "RIP", "SIP"], "N": ["RQN", "SQN", "RIN", "SIN"]}
+CHANNEL_NETS = {"P": ["SQP", "RQP", "RIP", "SIP"], "N": ["SQN", "RQN", "RIN", "SIN"]}
 
 # pins of the left half: channel and distance from its first trunk
 PINS = {
@@ -251,8 +252,8 @@ def draw(layout):
         for (ut, net), top in track_top.items():
             tracks.setdefault(net, []).append((h.sign, ut, top))
 
-        # Channel walls. The sheet opens over the trunks, which keeps a third
-        # of their capacitance off the summing nodes.
+        # Channel walls. The Metal5 sheet stays off the channels, where it would
+        # add more to the trunks than it shields.
         for m in range(4):
             holes.insert(h.box(channel[m], row_y(-1), channel[m] + CHANNEL,
                                row_y(ROWS) + PLATE))
@@ -267,13 +268,14 @@ def draw(layout):
                 if w in (0, 4):
                     ue = channel[m] if w == 0 else channel[m] + CHANNEL
                     y1, y2 = row_y(0) - 600, row_y(ROWS) + 600
-                    h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, y1)
-                    h.rect("Metal4", ue - WALL // 2, y1 - WALL, ue + WALL // 2, y2 + WALL)
-                    h.rect("Metal4", ue, y1 - WALL, uw, y1)
-                    h.rect("Metal4", ue, y2, uw, y2 + WALL)
+                    h.rect("Metal4", uw - THIN // 2, low, uw + THIN // 2, y1)
+                    h.rect("Metal4", ue - THIN // 2, y1 - THIN, ue + THIN // 2, y2 + THIN)
+                    h.rect("Metal4", ue, y1 - THIN, uw, y1)
+                    h.rect("Metal4", ue, y2, uw, y2 + THIN)
                     low = y2
-                h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, TOP_EDGE - 600)
+                h.rect("Metal4", uw - THIN // 2, low, uw + THIN // 2, TOP_EDGE - 600)
                 for ys in (BAND_LOW + 1200, BAND_HIGH - 1200):
+                    h.rect("Metal4", uw - WALL // 2, ys - 200, uw + WALL // 2, ys + 200)
                     h.cut("Via4", uw, ys)
 
         # dummy ring, both plates on VSS
