@@ -258,11 +258,23 @@ def draw(layout):
             holes.insert(h.box(channel[m], row_y(-1), channel[m] + CHANNEL,
                                row_y(ROWS) + PLATE))
             exits = {PINS[n][0] for n in TOP_PAIRS}
+            names = [h.net(n) for n in CHANNEL_NETS["P" if m in (0, 3) else "N"]]
             for w in range(5):
                 uw = channel[m] + EDGE + TRUNK_PITCH * w - TRUNK_PITCH // 2
                 low = BAND_LOW + 600
                 if m in exits and uw - channel[m] - EDGE in EXIT_WALLS:
                     low = 0
+                # below the lowest summing-node stub the wall beside that trunk
+                # is not needed, unless the trunk goes on down to its pin
+                if w in (1, 3):
+                    net = names[0 if w == 1 else 3]
+                    t = channel[m] + EDGE + TRUNK_PITCH * (0 if w == 1 else 3)
+                    pin_channel, offset = PINS[net if is_i(net) else swap(net)]
+                    to_pin = is_i(net) == (h.sign < 0) and (m, t) == (
+                        pin_channel, channel[pin_channel] + EDGE + offset)
+                    if not to_pin:
+                        low = trunk_low[(t, net)] - 1000
+                bottom = low
                 # the outer walls give way to the stub landings beside the plates
                 # and step out to the plate edge, between the trunks and the columns
                 if w in (0, 4):
@@ -273,8 +285,13 @@ def draw(layout):
                     h.rect("Metal4", ue, y1 - THIN, uw, y1)
                     h.rect("Metal4", ue, y2, uw, y2 + THIN)
                     low = y2
-                h.rect("Metal4", uw - THIN // 2, low, uw + THIN // 2, TOP_EDGE - 600)
-                for ys in (BAND_LOW + 1200, BAND_HIGH - 1200):
+                # above the summing-node buses only the right-plate trunks go on,
+                # and the walls that faced the summing-node trunks end
+                high = TOP_EDGE - 600
+                if w in (1, 3):
+                    high = top_rows(TOP_PAIRS.index("SIP"))[0] + TOP_PITCH // 2
+                h.rect("Metal4", uw - THIN // 2, low, uw + THIN // 2, high)
+                for ys in (y for y in (BAND_LOW + 1200, BAND_HIGH - 1200) if bottom < y < high):
                     h.rect("Metal4", uw - WALL // 2, ys - 200, uw + WALL // 2, ys + 200)
                     h.cut("Via4", uw, ys)
 
