@@ -34,6 +34,7 @@ PIN_W        = 600
 PIN_H        = 1000
 JOG_NEAR     = 400     # where an I bus and its Q mirror cross at the axis
 JOG_FAR      = 1100
+BALANCE      = 1600    # I bus beyond its last trunk, for the Metal5 crossing of its Q mirror
 
 BOTTOM_ROW0  = 1600
 BOTTOM_PITCH = 1400
@@ -333,7 +334,7 @@ def draw(layout):
     # top-plate buses above the array
     for k, i_net in enumerate(TOP_PAIRS):
         y_a, y_b = top_rows(k)
-        bus_pair(d, i_net, trunks, y_a, y_b, None)
+        bus_pair(d, i_net, trunks, y_a, y_b, None, BALANCE)
     for net, places in trunks.items():
         k = TOP_PAIRS.index(net if is_i(net) else swap(net))
         y_a, y_b = top_rows(k)
@@ -398,12 +399,14 @@ def draw(layout):
     return cell, pins
 
 
-def bus_pair(d, i_net, places, y_a, y_b, exit_u):
+def bus_pair(d, i_net, places, y_a, y_b, exit_u, balance=0):
     """Buses of an I net and its Q mirror on Metal3, crossing once at the axis.
 
     The I net takes row A in the left half and row B in the right half, its Q
     mirror the other way round. At the axis the I net jogs on Metal3 and the Q
     net passes over it on Metal5, the only part of the two that is not mirrored.
+    The I net's row runs on past its last trunk by balance, which makes up the
+    capacitance of that crossing.
     """
     q_net = swap(i_net)
     extra = [exit_u] if exit_u is not None else []
@@ -414,7 +417,7 @@ def bus_pair(d, i_net, places, y_a, y_b, exit_u):
     h = WIRE // 2
     a, b = JOG_NEAR, JOG_FAR
 
-    d.rect("Metal3", box(-max(i_left) - h, y_a - h, -a + h, y_a + h))
+    d.rect("Metal3", box(-max(i_left) - balance - h, y_a - h, -a + h, y_a + h))
     d.rect("Metal3", box(-a - h, y_b - h, -a + h, y_a + h))
     d.rect("Metal3", box(-a - h, y_b - h, max(i_right) + h, y_b + h))
 
