@@ -21,23 +21,26 @@ CLEAR        = 600     # VSS sheet to other nets, the wide-metal space of M5.f
 PITCH_Y      = PLATE + GAP
 ROWS         = 7
 TRUNK_PITCH  = 2000
-EDGE         = 1880    # keeps a far stub's pad 1.64 um from the other plate
+EDGE         = 1880    # first trunk, clear of the stub landings
 CHANNEL      = 2 * EDGE + 3 * TRUNK_PITCH
 STUB         = 1640
 STUB_SHIFT   = 1640
+LANDING      = 910     # stub via beside the plate, 0.6 um clear of its Metal5
 TRACK_PITCH  = 1200
-WIRE         = 300
+WIRE         = 200
 WALL         = 300
+THIN         = 200     # channel walls, widened only under their Via4 stitches
 PIN_W        = 600
 PIN_H        = 1000
 JOG_NEAR     = 400     # where an I bus and its Q mirror cross at the axis
 JOG_FAR      = 1100
+BALANCE      = 1600    # I bus beyond its last trunk, for the Metal5 crossing of its Q mirror
 
 BOTTOM_ROW0  = 1600
 BOTTOM_PITCH = 1400
 BAND_LOW     = BOTTOM_ROW0 + 15 * BOTTOM_PITCH + 1150
 Y_DUMMY_LOW  = BAND_LOW + 2400
-TOP_PITCH    = 1600
+TOP_PITCH    = 3600
 
 
 def row_y(r):
@@ -45,8 +48,8 @@ def row_y(r):
 
 
 BAND_HIGH = row_y(ROWS) + PLATE + 2400
-TOP_ROW0  = BAND_HIGH + 1600
-TOP_EDGE  = TOP_ROW0 + 7 * TOP_PITCH + 950
+TOP_ROW0  = BAND_HIGH + TOP_PITCH
+TOP_EDGE  = TOP_ROW0 + 8 * TOP_PITCH - TOP_PITCH // 2 + WALL // 2
 
 # ---------------------------------------------------------------------------
 # Nets and pattern
@@ -54,11 +57,11 @@ TOP_EDGE  = TOP_ROW0 + 7 * TOP_PITCH + 950
 OPPOSITE = {"IP": "IN", "IN": "IP", "QP": "QN", "QN": "QP"}
 CROSS    = {"IP": "QN", "IN": "QP", "QP": "IP", "QN": "IN"}
 
-TOP_PAIRS    = ["SIP", "RIP", "SIN", "RIN"]
+TOP_PAIRS    = ["RIP", "RIN", "SIP", "SIN"]
 BOTTOM_PAIRS = ["W1IP", "DIPA", "DIPB", "SW1IP", "W1IN", "DINA", "DINB", "SW1IN"]
 
 # trunks of a channel, nearest the axis first
-CHANNEL_NETS = {"P": ["RQP", "SQP", "RIP", "SIP"], "N": ["RQN", "SQN", "RIN", "SIN"]}
+CHANNEL_NETS = {"P": ["SQP", "RQP", "RIP", "SIP"], "N": ["SQN", "RQN", "RIN", "SIN"]}
 
 # pins of the left half: channel and distance from its first trunk
 PINS = {
@@ -221,19 +224,21 @@ def draw(layout):
             m = j // 2
             names = [h.net(n) for n in CHANNEL_NETS["P" if m in (0, 3) else "N"]]
             t = channel[m] + EDGE + TRUNK_PITCH * names.index(top)
+            # The top plate drops to Metal3 just outside its bottom plate, because
+            # TopMetal1 stubs across the channel couple strongly to each other.
             # The inner column's stub runs below the plate centre and the outer
-            # column's above it, so the two stubs of a row cross the channel apart.
+            # column's above it.
             yc = y + PLATE // 2
             if j % 2 == 0:
                 ys = yc - STUB_SHIFT
-                h.rect("TopMetal1", u + PLATE - 1000, ys - STUB // 2, t + STUB // 2,
-                       ys + STUB // 2)
+                ul = u + PLATE + LANDING
             else:
                 ys = yc + STUB_SHIFT
-                h.rect("TopMetal1", t - STUB // 2, ys - STUB // 2, u + 1000, ys + STUB // 2)
-            h.stack("Metal4", "TopMetal1", t, ys)
-            holes.insert(box(h.x(t) - 310 - CLEAR, ys - 310 - CLEAR,
-                             h.x(t) + 310 + CLEAR, ys + 310 + CLEAR))
+                ul = u - LANDING
+            h.rect("TopMetal1", u + PLATE // 2, ys - STUB // 2, ul, ys + STUB // 2)
+            h.stack("Metal3", "TopMetal1", ul, ys)
+            h.rect("Metal3", ul, ys - WIRE // 2, t, ys + WIRE // 2)
+            h.stack("Metal3", "Metal4", t, ys)
             trunk_low[(t, top)] = min(trunk_low.get((t, top), ys), ys)
 
             order = track_order(pattern, j, h.sign)
@@ -248,22 +253,47 @@ def draw(layout):
         for (ut, net), top in track_top.items():
             tracks.setdefault(net, []).append((h.sign, ut, top))
 
-        # Channel walls. The sheet opens over the trunks, which keeps a third
-        # of their capacitance off the summing nodes.
+        # Channel walls. The Metal5 sheet stays off the channels, where it would
+        # add more to the trunks than it shields.
         for m in range(4):
-            for w in range(4):
-                ut = channel[m] + EDGE + TRUNK_PITCH * w
-                holes.insert(h.box(ut - 800, row_y(-1), ut + 800, row_y(ROWS) + PLATE))
+            holes.insert(h.box(channel[m], row_y(-1), channel[m] + CHANNEL,
+                               row_y(ROWS) + PLATE))
             exits = {PINS[n][0] for n in TOP_PAIRS}
+            names = [h.net(n) for n in CHANNEL_NETS["P" if m in (0, 3) else "N"]]
             for w in range(5):
                 uw = channel[m] + EDGE + TRUNK_PITCH * w - TRUNK_PITCH // 2
                 low = BAND_LOW + 600
                 if m in exits and uw - channel[m] - EDGE in EXIT_WALLS:
                     low = 0
-                h.rect("Metal4", uw - WALL // 2, low, uw + WALL // 2, BAND_HIGH - 600)
-                stitches = [BAND_LOW + 1200, BAND_HIGH - 1200]
-                stitches += [row_y(r) + PLATE + GAP // 2 for r in range(-1, ROWS)]
-                for ys in stitches:
+                # below the lowest summing-node stub the wall beside that trunk
+                # is not needed, unless the trunk goes on down to its pin
+                if w in (1, 3):
+                    net = names[0 if w == 1 else 3]
+                    t = channel[m] + EDGE + TRUNK_PITCH * (0 if w == 1 else 3)
+                    pin_channel, offset = PINS[net if is_i(net) else swap(net)]
+                    to_pin = is_i(net) == (h.sign < 0) and (m, t) == (
+                        pin_channel, channel[pin_channel] + EDGE + offset)
+                    if not to_pin:
+                        low = trunk_low[(t, net)] - 1000
+                bottom = low
+                # the outer walls give way to the stub landings beside the plates
+                # and step out to the plate edge, between the trunks and the columns
+                if w in (0, 4):
+                    ue = channel[m] if w == 0 else channel[m] + CHANNEL
+                    y1, y2 = row_y(0) - 600, row_y(ROWS) + 600
+                    h.rect("Metal4", uw - THIN // 2, low, uw + THIN // 2, y1)
+                    h.rect("Metal4", ue - THIN // 2, y1 - THIN, ue + THIN // 2, y2 + THIN)
+                    h.rect("Metal4", ue, y1 - THIN, uw, y1)
+                    h.rect("Metal4", ue, y2, uw, y2 + THIN)
+                    low = y2
+                # above the summing-node buses only the right-plate trunks go on,
+                # and the walls that faced the summing-node trunks end
+                high = TOP_EDGE - 600
+                if w in (1, 3):
+                    high = top_rows(TOP_PAIRS.index("SIP"))[0] + TOP_PITCH // 2
+                h.rect("Metal4", uw - THIN // 2, low, uw + THIN // 2, high)
+                for ys in (y for y in (BAND_LOW + 1200, BAND_HIGH - 1200) if bottom < y < high):
+                    h.rect("Metal4", uw - WALL // 2, ys - 200, uw + WALL // 2, ys + 200)
                     h.cut("Via4", uw, ys)
 
         # dummy ring, both plates on VSS
@@ -304,7 +334,7 @@ def draw(layout):
     # top-plate buses above the array
     for k, i_net in enumerate(TOP_PAIRS):
         y_a, y_b = top_rows(k)
-        bus_pair(d, i_net, trunks, y_a, y_b, None)
+        bus_pair(d, i_net, trunks, y_a, y_b, None, BALANCE)
     for net, places in trunks.items():
         k = TOP_PAIRS.index(net if is_i(net) else swap(net))
         y_a, y_b = top_rows(k)
@@ -369,12 +399,14 @@ def draw(layout):
     return cell, pins
 
 
-def bus_pair(d, i_net, places, y_a, y_b, exit_u):
+def bus_pair(d, i_net, places, y_a, y_b, exit_u, balance=0):
     """Buses of an I net and its Q mirror on Metal3, crossing once at the axis.
 
     The I net takes row A in the left half and row B in the right half, its Q
     mirror the other way round. At the axis the I net jogs on Metal3 and the Q
     net passes over it on Metal5, the only part of the two that is not mirrored.
+    The I net's row runs on past its last trunk by balance, which makes up the
+    capacitance of that crossing.
     """
     q_net = swap(i_net)
     extra = [exit_u] if exit_u is not None else []
@@ -385,7 +417,7 @@ def bus_pair(d, i_net, places, y_a, y_b, exit_u):
     h = WIRE // 2
     a, b = JOG_NEAR, JOG_FAR
 
-    d.rect("Metal3", box(-max(i_left) - h, y_a - h, -a + h, y_a + h))
+    d.rect("Metal3", box(-max(i_left) - balance - h, y_a - h, -a + h, y_a + h))
     d.rect("Metal3", box(-a - h, y_b - h, -a + h, y_a + h))
     d.rect("Metal3", box(-a - h, y_b - h, max(i_right) + h, y_b + h))
 
