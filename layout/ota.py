@@ -34,6 +34,11 @@ PARTNER = {"FOLDP": "FOLDN", "OUTP": "OUTN", "TOPP": "TOPN", "GNP": "GNN",
 PARTNER.update({v: k for k, v in PARTNER.items()})
 PARTNER_SPACE = 1500
 MARGIN = 500
+# The gate rows of the input pair are set further apart, and each gate
+# contact gets its own Metal1 pad, so INP's metal never crosses INN's poly.
+PAIR_PITCH = 1500
+# extra space on each side of a track, for a light CMFB node
+ISOLATE = {"CMFB": 350}
 
 # Start of the two tracks of a crossing, from the centre line
 CROSS_NEAR = 1000
@@ -47,7 +52,7 @@ CHANNELS = {
     "C34": ["FOLDN", "VSS", "FOLDP", "OUTN", "GNN", "GNP", "OUTP",
             "NBDP", "NBYP", "PBDP", "PBYP"],
     "C45": ["PBSP", "VBPC", "PBDP", "PBYP", "NBDP", "NBYP", "GPP", "TOPP",
-            "VDDA", "VBN", "CMFB", "VSS"],
+            "VDDA", "VBN", "VSS"],
     "C56": ["SCP", "SOP", "VCM", "OUTP", "CMFB", "VBN", "VDDA", "VSS"],
     "B":   ["VDDA", "VSS", "VBP", "VBNC", "VBPC", "VBN", "VCM",
             "P1", "P1B", "P2", "P2B"],
@@ -105,6 +110,8 @@ def pair_half():
                       ([2, 6, 10], "FOLDP")]
     item["shielded"] = True
     item["gates"] = [([0, 3, 4, 7, 8, 11], "INP", 0), ([1, 2, 5, 6, 9, 10], "INN", 1)]
+    item["pitch"] = PAIR_PITCH
+    item["pads"] = True
     return item
 
 
@@ -236,11 +243,7 @@ ROWS = {
     "R6": [
         tap("ptap1", "VSS", 2500),
         cap("XCCP", "OUTP", "CMFB"),
-        cap("XCSP", "SOP", "SCP"),
         switch("XMTCP", "nmos", 0.5, "CMFB", "P1", "SCP"),
-        switch("XMRCP", "nmos", 0.5, "VBN", "P2", "SCP"),
-        switch("XMTOPN", "nmos", 0.5, "OUTP", "P1", "SOP"),
-        switch("XMROPN", "nmos", 0.5, "VCM", "P2", "SOP"),
         gap(1500),
         well("VDDA"),
         switch("XMTCPB", "pmos", 0.5, "CMFB", "P1B", "SCP"),
@@ -250,6 +253,10 @@ ROWS = {
         tap("ntap1", "VDDA", 1000),
         end_well(),
         gap(1500),
+        switch("XMRCP", "nmos", 0.5, "VBN", "P2", "SCP"),
+        switch("XMTOPN", "nmos", 0.5, "OUTP", "P1", "SOP"),
+        switch("XMROPN", "nmos", 0.5, "VCM", "P2", "SOP"),
+        cap("XCSP", "SOP", "SCP"),
         tap("ptap1", "VSS", 2500),
     ],
 }
@@ -343,7 +350,8 @@ class Half:
                     above = max(above, h + 1700)
                     below = max(below, 900)
                 elif item["gate"] == "top":
-                    above = max(above, h + 900 + LEVEL_PITCH * levels)
+                    extra = item.get("pitch", LEVEL_PITCH) * levels
+                    above = max(above, h + 900 + extra)
                 else:
                     below = max(below, 900)
                     above = max(above, h + 300)
@@ -364,8 +372,9 @@ class Half:
                 ys = {}
                 for net in CHANNELS[name]:
                     w = TRACK.get(net, 400)
+                    y0 += ISOLATE.get(net, 0)
                     ys[net] = y0 + w // 2
-                    y0 += w + 300
+                    y0 += w + 300 + ISOLATE.get(net, 0)
                     if (name, net) in NEAR:
                         y0 += 700
                 self.channel_y[name] = ys
@@ -388,8 +397,16 @@ class Half:
         h = m.active.height()
         top = item["gate"] == "top"
         for indices, net, level in item["gates"]:
+            pitch = item.get("pitch", LEVEL_PITCH)
+            if item.get("pads"):
+                pads = m.gate_pads(indices, level=level, top=top, pitch=pitch, joined=False)
+                for pad in pads:
+                    d.cuts("Via1", pad)
+                m2 = box(m.active.left, pads[0].bottom, m.active.right, pads[0].top)
+                self.bar(net, d.rect("Metal2", m2), direction=1 if top else -1)
+                continue
             m1 = m.gate_pads(indices, level=level, top=top,
-                             span=(m.active.left, m.active.right), pitch=LEVEL_PITCH)
+                             span=(m.active.left, m.active.right), pitch=pitch)
             d.cuts("Via1", m1)
             self.bar(net, d.rect("Metal2", m1), direction=1 if top else -1)
         sides = item["strips"]
