@@ -52,8 +52,8 @@ CHANNELS = {
     "C34": ["FOLDN", "VSS", "FOLDP", "OUTN", "GNN", "GNP", "OUTP",
             "NBDP", "NBYP", "PBDP", "PBYP"],
     "C45": ["PBSP", "VBPC", "PBDP", "PBYP", "NBDP", "NBYP", "GPP", "TOPP",
-            "VDDA", "VBN", "VSS"],
-    "C56": ["SCP", "SOP", "VCM", "OUTP", "CMFB", "VBN", "VDDA", "VSS"],
+            "FOLDN", "FOLDP", "VDDA", "VBN", "VSS"],
+    "C56": ["CMFB", "SCP", "SOP", "OUTP", "VCM", "VBN", "VDDA", "VSS"],
     "B":   ["VDDA", "VSS", "VBP", "VBNC", "VBPC", "VBN", "VCM",
             "P1", "P1B", "P2", "P2B"],
 }
@@ -223,12 +223,13 @@ ROWS = {
     "R4": [
         *units("XMNC", "nmos", 2, 0.3, 4, ("OUTP", "GNP", "FOLDP"), ("OUTN", "GNN", "FOLDN")),
         tap("ptap1", "VSS", 2500),
-        split("XMSC", "nmos", 2.5, 0.5, 8, "FOLDP", "FOLDN", "CMFB", "VSS", 4, gate="bottom"),
-        tap("ptap1", "VSS", 2500),
         split("XMSK", "nmos", 2.5, 0.5, 23, "FOLDP", "FOLDN", "VBN", "VSS", 12, gate="bottom"),
         tap("ptap1", "VSS", 2500),
     ],
     "R5": [
+        tap("ptap1", "VSS", 2500),
+        {**split("XMSC", "nmos", 2.5, 0.5, 8, "FOLDP", "FOLDN", "CMFB", "VSS", 4, gate="bottom"),
+         "pads": True},
         tap("ptap1", "VSS", 2500),
         mos("XMPBTP", "nmos", 5, 0.5, 2, "PBSP", "VBN", "VSS"),
         mos("XMPBRP", "nmos", 12, 1, 2, "PBDP", "VBPC", "PBSP"),
@@ -402,7 +403,7 @@ class Half:
                 pads = m.gate_pads(indices, level=level, top=top, pitch=pitch, joined=False)
                 for pad in pads:
                     d.cuts("Via1", pad)
-                m2 = box(m.active.left, pads[0].bottom, m.active.right, pads[0].top)
+                m2 = box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
                 self.bar(net, d.rect("Metal2", m2), direction=1 if top else -1)
                 continue
             m1 = m.gate_pads(indices, level=level, top=top,
