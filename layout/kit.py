@@ -238,22 +238,21 @@ class Mos:
         return d.rect("Metal2", box(x1, y - h, x2, y + h))
 
     def gate_pads(self, indices, level=0, top=True, min_length=600, span=None, pitch=550,
-                  gap=220, joined=True):
+                  joined=True):
         """Contact the chosen gates at one level beyond the active edge.
 
-        Level 0 starts gap (at least 220 nm) beyond the active and level 1
-        one pitch (at least 550 nm) beyond level 0, so two gate nets of one
-        device can both leave on the same side. Returns the joined Metal1 bar,
-        or with joined unset a list of one Metal1 pad per gate, which keeps
-        Metal1 off the other gates of the device.
+        Level 1 sits one pitch (at least 550 nm) beyond level 0, so two gate
+        nets of one device can both leave on the same side. Returns the
+        joined Metal1 bar, or with joined unset one Metal1 pad per gate, which
+        keeps Metal1 off the device's other gates.
         """
         d = self.drawing
         chosen = [self.gates[i] for i in indices]
         if top:
-            y1 = self.active.top + gap + pitch * level
+            y1 = self.active.top + 220 + pitch * level
             y2 = y1 + 300
         else:
-            y2 = self.active.bottom - gap - pitch * level
+            y2 = self.active.bottom - 220 - pitch * level
             y1 = y2 - 300
         cy = (y1 + y2) // 2
         cy -= cy % 5
@@ -265,9 +264,8 @@ class Mos:
             d.rect("GatPoly", box(cx - half, y1, cx + half, y2))
             d.rect("Cont", box(cx - 80, cy - 80, cx + 80, cy + 80))
         if not joined:
-            return [d.rect("Metal1", box(g.center().x - g.center().x % 5 - 160, cy - 160,
-                                         g.center().x - g.center().x % 5 + 160, cy + 160))
-                    for g in chosen]
+            xs = [g.center().x - g.center().x % 5 for g in chosen]
+            return [d.rect("Metal1", box(x - 160, cy - 160, x + 160, cy + 160)) for x in xs]
         x1 = chosen[0].center().x - 160
         x2 = chosen[-1].center().x + 160
         if x2 - x1 < min_length:

@@ -34,9 +34,6 @@ PARTNER = {"FOLDP": "FOLDN", "OUTP": "OUTN", "TOPP": "TOPN", "GNP": "GNN",
 PARTNER.update({v: k for k, v in PARTNER.items()})
 PARTNER_SPACE = 1500
 MARGIN = 500
-# The gate rows of the input pair are set further apart, and each gate
-# contact gets its own Metal1 pad, so INP's metal never crosses INN's poly.
-PAIR_PITCH = 1500
 # extra space on each side of a track, for a light CMFB node
 ISOLATE = {"CMFB": 350}
 
@@ -110,7 +107,7 @@ def pair_half():
                       ([2, 6, 10], "FOLDP")]
     item["shielded"] = True
     item["gates"] = [([0, 3, 4, 7, 8, 11], "INP", 0), ([1, 2, 5, 6, 9, 10], "INN", 1)]
-    item["pitch"] = PAIR_PITCH
+    # one Metal1 pad per gate keeps each input's Metal1 off the other's poly
     item["pads"] = True
     return item
 
@@ -228,6 +225,7 @@ ROWS = {
     ],
     "R5": [
         tap("ptap1", "VSS", 2500),
+        # CMFB pair right above its capacitors, to keep the CMFB node short
         {**split("XMSC", "nmos", 2.5, 0.5, 8, "FOLDP", "FOLDN", "CMFB", "VSS", 4, gate="bottom"),
          "pads": True},
         tap("ptap1", "VSS", 2500),
@@ -264,7 +262,7 @@ ROWS = {
 ROW_START = {"R1": 1200, "R2": 3300, "R3": 4700, "R4": 3300, "R5": 600, "R6": 600}
 GAP = 1400
 # gate contact rows of the input pair pulled apart for less INP to INN coupling
-LEVEL_PITCH = 1000
+LEVEL_PITCH = 1500
 
 
 # ---------------------------------------------------------------------------
@@ -351,8 +349,7 @@ class Half:
                     above = max(above, h + 1700)
                     below = max(below, 900)
                 elif item["gate"] == "top":
-                    extra = item.get("pitch", LEVEL_PITCH) * levels
-                    above = max(above, h + 900 + extra)
+                    above = max(above, h + 900 + LEVEL_PITCH * levels)
                 else:
                     below = max(below, 900)
                     above = max(above, h + 300)
@@ -398,16 +395,15 @@ class Half:
         h = m.active.height()
         top = item["gate"] == "top"
         for indices, net, level in item["gates"]:
-            pitch = item.get("pitch", LEVEL_PITCH)
             if item.get("pads"):
-                pads = m.gate_pads(indices, level=level, top=top, pitch=pitch, joined=False)
+                pads = m.gate_pads(indices, level=level, top=top, pitch=LEVEL_PITCH, joined=False)
                 for pad in pads:
                     d.cuts("Via1", pad)
                 m2 = box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
                 self.bar(net, d.rect("Metal2", m2), direction=1 if top else -1)
                 continue
             m1 = m.gate_pads(indices, level=level, top=top,
-                             span=(m.active.left, m.active.right), pitch=pitch)
+                             span=(m.active.left, m.active.right), pitch=LEVEL_PITCH)
             d.cuts("Via1", m1)
             self.bar(net, d.rect("Metal2", m1), direction=1 if top else -1)
         sides = item["strips"]
