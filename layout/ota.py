@@ -68,7 +68,7 @@ for channel, near, far in CROSSINGS:
 
 # Edge pins: net, edge, preferred x of the centre, width
 EDGE_PINS = [
-    ("INP", "top", 5000, 600),
+    ("INP", "top", 5550, 600),
     ("OUTP", "top", 12500, 600),
     ("VDDA", "bottom", 4000, 2400),
     ("VSS", "bottom", 8000, 2400),
@@ -77,10 +77,10 @@ EDGE_PINS = [
     ("VBNC", "bottom", 14000, 600),
     ("VBN", "bottom", 15500, 600),
     ("VCM", "bottom", 17000, 600),
-    ("P1", "bottom", 18500, 600),
-    ("P1B", "bottom", 20000, 600),
+    ("P1", "bottom", 19250, 600),
+    ("P1B", "bottom", 20100, 600),
     ("P2", "bottom", 21500, 600),
-    ("P2B", "bottom", 23000, 600),
+    ("P2B", "bottom", 23100, 600),
 ]
 
 
