@@ -237,12 +237,14 @@ class Mos:
         x2 = chosen[-1].center().x + 145
         return d.rect("Metal2", box(x1, y - h, x2, y + h))
 
-    def gate_pads(self, indices, level=0, top=True, min_length=600, span=None, pitch=550):
+    def gate_pads(self, indices, level=0, top=True, min_length=600, span=None, pitch=550,
+                  joined=True):
         """Contact the chosen gates at one level beyond the active edge.
 
         Level 1 sits one pitch (at least 550 nm) beyond level 0, so two gate
         nets of one device can both leave on the same side. Returns the
-        joined Metal1 bar.
+        joined Metal1 bar, or with joined unset one Metal1 pad per gate, which
+        keeps Metal1 off the device's other gates.
         """
         d = self.drawing
         chosen = [self.gates[i] for i in indices]
@@ -261,6 +263,9 @@ class Mos:
             half = max(150, g.width() // 2)
             d.rect("GatPoly", box(cx - half, y1, cx + half, y2))
             d.rect("Cont", box(cx - 80, cy - 80, cx + 80, cy + 80))
+        if not joined:
+            xs = [g.center().x - g.center().x % 5 for g in chosen]
+            return [d.rect("Metal1", box(x - 160, cy - 160, x + 160, cy + 160)) for x in xs]
         x1 = chosen[0].center().x - 160
         x2 = chosen[-1].center().x + 160
         if x2 - x1 < min_length:

@@ -34,6 +34,8 @@ PARTNER = {"FOLDP": "FOLDN", "OUTP": "OUTN", "TOPP": "TOPN", "GNP": "GNN",
 PARTNER.update({v: k for k, v in PARTNER.items()})
 PARTNER_SPACE = 1500
 MARGIN = 500
+# extra space on each side of a track, for a light CMFB node
+ISOLATE = {"CMFB": 350}
 
 # Start of the two tracks of a crossing, from the centre line
 CROSS_NEAR = 1000
@@ -47,8 +49,8 @@ CHANNELS = {
     "C34": ["FOLDN", "VSS", "FOLDP", "OUTN", "GNN", "GNP", "OUTP",
             "NBDP", "NBYP", "PBDP", "PBYP"],
     "C45": ["PBSP", "VBPC", "PBDP", "PBYP", "NBDP", "NBYP", "GPP", "TOPP",
-            "VDDA", "VBN", "CMFB", "VSS"],
-    "C56": ["SCP", "SOP", "VCM", "OUTP", "CMFB", "VBN", "VDDA", "VSS"],
+            "FOLDN", "FOLDP", "VDDA", "VBN", "VSS"],
+    "C56": ["CMFB", "SCP", "SOP", "OUTP", "VCM", "VBN", "VDDA", "VSS"],
     "B":   ["VDDA", "VSS", "VBP", "VBNC", "VBPC", "VBN", "VCM",
             "P1", "P1B", "P2", "P2B"],
 }
@@ -66,7 +68,7 @@ for channel, near, far in CROSSINGS:
 
 # Edge pins: net, edge, preferred x of the centre, width
 EDGE_PINS = [
-    ("INP", "top", 5000, 600),
+    ("INP", "top", 5550, 600),
     ("OUTP", "top", 12500, 600),
     ("VDDA", "bottom", 4000, 2400),
     ("VSS", "bottom", 8000, 2400),
@@ -75,10 +77,10 @@ EDGE_PINS = [
     ("VBNC", "bottom", 14000, 600),
     ("VBN", "bottom", 15500, 600),
     ("VCM", "bottom", 17000, 600),
-    ("P1", "bottom", 18500, 600),
-    ("P1B", "bottom", 20000, 600),
+    ("P1", "bottom", 19250, 600),
+    ("P1B", "bottom", 20100, 600),
     ("P2", "bottom", 21500, 600),
-    ("P2B", "bottom", 23000, 600),
+    ("P2B", "bottom", 23100, 600),
 ]
 
 
@@ -105,6 +107,8 @@ def pair_half():
                       ([2, 6, 10], "FOLDP")]
     item["shielded"] = True
     item["gates"] = [([0, 3, 4, 7, 8, 11], "INP", 0), ([1, 2, 5, 6, 9, 10], "INN", 1)]
+    # one Metal1 pad per gate keeps each input's Metal1 off the other's poly
+    item["pads"] = True
     return item
 
 
@@ -216,12 +220,14 @@ ROWS = {
     "R4": [
         *units("XMNC", "nmos", 2, 0.3, 4, ("OUTP", "GNP", "FOLDP"), ("OUTN", "GNN", "FOLDN")),
         tap("ptap1", "VSS", 2500),
-        split("XMSC", "nmos", 2.5, 0.5, 8, "FOLDP", "FOLDN", "CMFB", "VSS", 4, gate="bottom"),
-        tap("ptap1", "VSS", 2500),
         split("XMSK", "nmos", 2.5, 0.5, 23, "FOLDP", "FOLDN", "VBN", "VSS", 12, gate="bottom"),
         tap("ptap1", "VSS", 2500),
     ],
     "R5": [
+        tap("ptap1", "VSS", 2500),
+        # CMFB pair right above its capacitors, to keep the CMFB node short
+        {**split("XMSC", "nmos", 2.5, 0.5, 8, "FOLDP", "FOLDN", "CMFB", "VSS", 4, gate="bottom"),
+         "pads": True},
         tap("ptap1", "VSS", 2500),
         mos("XMPBTP", "nmos", 5, 0.5, 2, "PBSP", "VBN", "VSS"),
         mos("XMPBRP", "nmos", 12, 1, 2, "PBDP", "VBPC", "PBSP"),
@@ -236,11 +242,7 @@ ROWS = {
     "R6": [
         tap("ptap1", "VSS", 2500),
         cap("XCCP", "OUTP", "CMFB"),
-        cap("XCSP", "SOP", "SCP"),
         switch("XMTCP", "nmos", 0.5, "CMFB", "P1", "SCP"),
-        switch("XMRCP", "nmos", 0.5, "VBN", "P2", "SCP"),
-        switch("XMTOPN", "nmos", 0.5, "OUTP", "P1", "SOP"),
-        switch("XMROPN", "nmos", 0.5, "VCM", "P2", "SOP"),
         gap(1500),
         well("VDDA"),
         switch("XMTCPB", "pmos", 0.5, "CMFB", "P1B", "SCP"),
@@ -250,13 +252,17 @@ ROWS = {
         tap("ntap1", "VDDA", 1000),
         end_well(),
         gap(1500),
+        switch("XMRCP", "nmos", 0.5, "VBN", "P2", "SCP"),
+        switch("XMTOPN", "nmos", 0.5, "OUTP", "P1", "SOP"),
+        switch("XMROPN", "nmos", 0.5, "VCM", "P2", "SOP"),
+        cap("XCSP", "SOP", "SCP"),
         tap("ptap1", "VSS", 2500),
     ],
 }
 ROW_START = {"R1": 1200, "R2": 3300, "R3": 4700, "R4": 3300, "R5": 600, "R6": 600}
 GAP = 1400
 # gate contact rows of the input pair pulled apart for less INP to INN coupling
-LEVEL_PITCH = 1000
+LEVEL_PITCH = 1500
 
 
 # ---------------------------------------------------------------------------
@@ -364,8 +370,9 @@ class Half:
                 ys = {}
                 for net in CHANNELS[name]:
                     w = TRACK.get(net, 400)
+                    y0 += ISOLATE.get(net, 0)
                     ys[net] = y0 + w // 2
-                    y0 += w + 300
+                    y0 += w + 300 + ISOLATE.get(net, 0)
                     if (name, net) in NEAR:
                         y0 += 700
                 self.channel_y[name] = ys
@@ -388,6 +395,13 @@ class Half:
         h = m.active.height()
         top = item["gate"] == "top"
         for indices, net, level in item["gates"]:
+            if item.get("pads"):
+                pads = m.gate_pads(indices, level=level, top=top, pitch=LEVEL_PITCH, joined=False)
+                for pad in pads:
+                    d.cuts("Via1", pad)
+                m2 = box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
+                self.bar(net, d.rect("Metal2", m2), direction=1 if top else -1)
+                continue
             m1 = m.gate_pads(indices, level=level, top=top,
                              span=(m.active.left, m.active.right), pitch=LEVEL_PITCH)
             d.cuts("Via1", m1)
