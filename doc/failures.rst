@@ -543,3 +543,38 @@ fold tracks, for 10 fF. Trunks around the row ends gave each output 98 fF, and t
 extracted OTA's unity-gain frequency fell from 296 to 230 MHz (ota bench at tt, scratch
 configuration); cascodes and output pins moved to the centre line bring 70 fF and 250 MHz
 (commit 9c8fb30).
+
+34 The extracted first integrator stepped its common mode between the phases
+=============================================================================
+
+With cint1 simulated from its layout (commit acc0515), the start-up bench read 2.28 us
+against the 2 us row (0.50 us on the schematic), and the ota bench showed the outputs'
+common mode at 0.666 V at the end of P2 and 0.587 V at the end of P1 (0.603 V in both on
+the schematic), the summing nodes' common mode following from 0.287 to 0.216 V. Copies of
+the extracted netlist with chosen capacitors deleted found the cause: VBN ran beside P1
+along the whole OTA channel of cint1 (18.3 fF), each P1 edge moved VBN and with it the
+sinks' current, and the CMFB node, which floats in P2 and is dominated by the gates of its
+own pair, could only follow with a 75 mV step of the outputs. A VSS track now separates
+the bias lines from the phases in that channel and VCMI from the phases in the switch
+channel. The outputs' common mode then agrees within 8 mV between the phases and start-up
+reads 0.41 us (ota and startup benches at tt, commit 062d89a).
+
+35 The sampled error and the I-to-Q error of the extracted first integrator
+===========================================================================
+
+On the extracted cint1 the sampled W1 error read -0.29 and -0.57 % (I and Q, settle bench
+at tt, 27 C, commit acc0515) against the 0.1 % row, and iq_ratio 0.11 to 0.125 % against
+0.1 %, with fit residuals of 340 to 550 uV where the schematic leaves 16 uV. The array
+gave each summing node S 84 to 95 fF of wiring (the schematic had assumed 4 fF) and each
+right plate R 122 to 132 fF (10 fF). Three attempts were made and recorded: the common-mode
+step of design failure 34 was removed (commit 40c22fe), the array's top-plate wiring was
+lightened to 56 to 64 fF (S) and 97 to 103 fF (R) with its I and Q totals equal within
+0.03 fF (commit 893a60e), and the OTA's CMFB node was brought from 64 to 21 fF and its
+input gates spaced (commit f2f5db4). Together (commit 062d89a) they leave -0.25 and
+-0.39 % of sampled error and 0.35 % of I-to-Q error, now in the injection branch, with
+residuals of 240 and 360 uV. Copies of that netlist show the cause. Moving to VSS the
+couplings of S and R to the DAC plates and to the bootstrap plates, 0.02 to 0.2 fF each,
+brings the ratio to 0.095 % with 140 uV of residual and the sampled errors to -0.15 and
+-0.19 %. Those plates move by up to a supply between the phases, and the linear fit of the
+ratio bench cannot hold a charge that enters the summing node in P1. The rows stay on the
+open-item list with these figures.
