@@ -430,7 +430,7 @@ def draw_cint1_side(layout):
     cell = layout.create_cell("cint1_side")
     d = kit.Drawing(layout, cell)
     outline = boot.bbox()
-    gap = 2400
+    gap = 4000
     shift_x = -outline.left
     shift_y = -outline.bottom
     bx = [shift_x, shift_x + outline.width() + gap]
@@ -476,6 +476,9 @@ def draw_cint1_side(layout):
         else:
             x_pref = xs[through[through.index(net) - 1]] + COLUMN + COLUMN_SPACE
         xs[net] = cols.take(x_pref, y_low, y_high)
+    # S sees the bootstrap plates either side, which swing by a supply each
+    # phase, so VSS columns flank it over the bootstraps' height.
+    shields = [cols.take(xs["S"] + dx, y_low, y_high) for dx in (-1000, 1000)]
     gate_x = {"GX": pin_x(0, "GATE"), "GW1": pin_x(1, "GATE")}
     for net, x in gate_x.items():
         cols.block(box(x - COLUMN // 2, boot_top, x + COLUMN // 2, y_high))
@@ -485,6 +488,7 @@ def draw_cint1_side(layout):
     chan = Channel(d, max(t[2] for t in top_terms) + 700, up=True)
     extra = {net: [x] for net, x in xs.items()}
     extra.update({net: [x] for net, x in gate_x.items()})
+    extra["VSS"] += shields
     ports_top = {}
     for net in ["DA", "DB", "R", "SW1"]:
         xt = [t[1] for t in top_terms if t[0] == net]
@@ -510,7 +514,7 @@ def draw_cint1_side(layout):
     low_xs.setdefault("W1", []).append(pin_x(1, "IN"))
     low_xs["X"].append(xs["X"])
     low_xs["W1"].append(xs["W1"])
-    low_xs["VSS"].append(xs["VSS"])
+    low_xs["VSS"] += [xs["VSS"]] + shields
     bottom = Channel(d, -700, up=False)
     bottom.plan([], ["VDDA", "VSS", "P1D", "P1DB", "X", "W1"], low_xs)
     bottom_edge = bottom.far() - 1500
@@ -563,6 +567,11 @@ def draw_cint1_side(layout):
             add_pin(net, box(x - COLUMN // 2, y1, x + COLUMN // 2, y1 + 1000))
         if net in SIDE_TOP:
             add_pin(net, box(x - COLUMN // 2, y2 - 1000, x + COLUMN // 2, y2))
+
+    # shields beside S
+    for x in shields:
+        ys = [chan.tap_column("VSS", x), bottom.tap_column("VSS", x)]
+        column(d, x, min(ys) - PAD // 2, max(ys) + PAD // 2)
 
     # boosted gates up from the bootstraps
     for net, x in gate_x.items():

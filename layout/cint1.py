@@ -11,6 +11,7 @@ bootsw.gds and bootvcm.gds.
 """
 import itertools
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -38,6 +39,10 @@ SUPPLIES = ("VDDA", "VSS")
 SHIELDED = ("SIP", "SIN", "SQP", "SQN", "RIP", "RIN", "RQP", "RQN")
 # a VSS track that no pin reaches, between quiet lines and phases
 SHIELD = "VSS shield"
+# nets that swing each phase: DAC plates and inputs
+MOVING = re.compile(r"^(D[IQ][PN][AB]|X[IQ][PN])$")
+HOP_SHIELD = 600      # half width of a VSS plate under a crossing
+HOP_CLEAR = 500       # plate beyond a crossed track
 
 
 class Placed:
@@ -139,6 +144,7 @@ class Channel:
     def draw(self):
         d = self.drawing
         order = self.arrange()
+        stubs = []
         for item, centre in zip(order, self.centres(order)):
             width = item["width"]
             for net, pins, extend in item["parts"]:
@@ -147,20 +153,58 @@ class Channel:
                 track = d.rect("Metal3", kit.box(left, centre - width // 2, right, centre + width // 2))
                 self.tracks[net] = track
                 self.every.append((net, track))
-                for pin in pins:
-                    self.stub(pin, centre)
+                stubs += [(net, pin, centre) for pin in pins]
+        for net, pin, centre in stubs:
+            self.stub(net, pin, centre)
 
-    def stub(self, pin, centre):
+    def crossed(self, net, x, low, high):
+        """Tracks of the other kind that a stub of net passes over."""
+        if net in SHIELDED:
+            kind = lambda other: MOVING.match(other)
+        elif MOVING.match(net):
+            kind = lambda other: other in SHIELDED
+        else:
+            return []
+        h = SIGNAL // 2
+        return [t for other, t in self.every
+                if kind(other) and t.left < x + h and t.right > x - h and low < t.center().y < high]
+
+    def stub(self, net, pin, centre):
         d = self.drawing
         metal, pin = pin
         x = pin.center().x
         x -= x % 5
         y = pin.center().y
         h = SIGNAL // 2
-        d.rect("Metal4", kit.box(x - h, min(y, centre) - h, x + h, max(y, centre) + h))
+        low, high = min(y, centre), max(y, centre)
         d.via("Metal3", "Metal4", kit.box(x - h, centre - h, x + h, centre + h))
         if metal == "Metal3":
             d.via("Metal3", "Metal4", kit.box(x - h, y - h, x + h, y + h))
+        crossed = self.crossed(net, x, low, high)
+        if not crossed:
+            d.rect("Metal4", kit.box(x - h, low - h, x + h, high + h))
+            return
+
+        # Where a DAC plate or an input crosses a summing or right-plate
+        # track, the stub hops to Metal5 over a VSS plate on Metal4, so that
+        # the moving net never faces the quiet one.
+        y1 = min(t.bottom for t in crossed) - HOP_CLEAR
+        y2 = max(t.top for t in crossed) + HOP_CLEAR
+        rails = [t for other, t in self.every if other == "VSS" and t.left < x - HOP_SHIELD and t.right > x + HOP_SHIELD]
+        inside = [t for t in rails if y1 < t.center().y < y2]
+        rail = inside[0] if inside else min(rails, key=lambda t: min(abs(t.center().y - y1), abs(t.center().y - y2)))
+        y1, y2 = min(y1, rail.bottom), max(y2, rail.top)
+        plate = kit.box(x - HOP_SHIELD, y1, x + HOP_SHIELD, y2)
+        d.rect("Metal4", plate)
+        d.via("Metal3", "Metal4", kit.box(x - HOP_SHIELD, rail.bottom, x + HOP_SHIELD, rail.top))
+        hop1, hop2 = y1 - 2 * SIGNAL, y2 + 2 * SIGNAL
+        if hop1 - h < low or hop2 + h > high:
+            raise ValueError(f"no room to hop {net} at x {x}")
+        d.rect("Metal5", kit.box(x - h, hop1 - h, x + h, hop2 + h))
+        d.via("Metal4", "Metal5", kit.box(x - h, hop1 - h, x + h, hop1 + h))
+        d.via("Metal4", "Metal5", kit.box(x - h, hop2 - h, x + h, hop2 + h))
+        d.rect("Metal4", kit.box(x - h, low - h, x + h, hop1 + h))
+        d.rect("Metal4", kit.box(x - h, hop2 - h, x + h, high + h))
 
 
 def spine(drawing, net, x, tracks, width=SIGNAL):
