@@ -196,7 +196,7 @@ class Channel:
         y1, y2 = min(y1, rail.bottom), max(y2, rail.top)
         plate = kit.box(x - HOP_SHIELD, y1, x + HOP_SHIELD, y2)
         d.rect("Metal4", plate)
-        d.via("Metal3", "Metal4", kit.box(x - HOP_SHIELD, rail.bottom, x + HOP_SHIELD, rail.top))
+        d.via("Metal3", "Metal4", kit.box(x - h, rail.bottom, x + h, rail.top))
         hop1, hop2 = y1 - 2 * SIGNAL, y2 + 2 * SIGNAL
         if hop1 - h < low or hop2 + h > high:
             raise ValueError(f"no room to hop {net} at x {x}")
