@@ -568,10 +568,14 @@ def draw_cint1_side(layout):
         if net in SIDE_TOP:
             add_pin(net, box(x - COLUMN // 2, y2 - 1000, x + COLUMN // 2, y2))
 
-    # shields beside S
+    # shields beside S, with the span over the bootstraps given to cint1 for a
+    # Metal4 cover
     for x in shields:
-        ys = [chan.tap_column("VSS", x), bottom.tap_column("VSS", x)]
-        column(d, x, min(ys) - PAD // 2, max(ys) + PAD // 2)
+        chan.tap_column("VSS", x)
+        bottom.tap_column("VSS", x)
+        column(d, x, max(y_low, bottom_edge + 1000), min(y_high, top_edge - 1000))
+        pins.setdefault("S shield", []).append(
+            ("Metal3", box(x - COLUMN // 2, -1000, x + COLUMN // 2, boot_top + 1000)))
 
     # boosted gates up from the bootstraps
     for net, x in gate_x.items():

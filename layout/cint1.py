@@ -285,6 +285,16 @@ def cint1(layout):
         placed_sides[name] = at(side_cell, x_positions[name], y_side, name.startswith("Q"), rename)
     array = at(caps_cell, -wc // 2, y_caps)
 
+    # VSS cover over S between the bootstraps
+    for side in placed_sides.values():
+        columns = [b for m, b in side.pins["S shield"]]
+        cover = kit.box(min(b.left for b in columns), columns[0].bottom,
+                        max(b.right for b in columns), columns[0].top)
+        d.rect("Metal4", cover)
+        for b in columns:
+            for y in (b.bottom, b.top - SIGNAL):
+                d.via("Metal3", "Metal4", kit.box(b.left, y, b.right, y + SIGNAL))
+
     left = min(p.bbox.left for p in [*otas.values(), *placed_sides.values(), vcm, array]) - 3 * gap
     right = max(p.bbox.right for p in [*otas.values(), *placed_sides.values(), vcm, array]) + 3 * gap
     spines = {"VSS": left + 1500, "VDDA": left + 4500, "VCM": left + 6500, "P1": left + 7500,
