@@ -586,8 +586,9 @@ The settle bench takes its steps from the loop's own decisions, with the compara
 driving the DAC. On the extracted cint1 (design runs on commit b8b4cf8) those decisions
 changed, and at ff and at tt, 85 C the held W2Q value came to only 14 to 36 mV, under the
 50 mV that the sampled error needs, so the bench gave no figure there, and the row counts
-as failed. Where it did measure, settling read 9.5 to 14.3 ns, 14.28 ns at ss, 27 C against
-14 ns, after 10.5 ns at most on the schematic. The summing nodes' wiring lowers the
-feedback factor of the integrating phase from 0.243 to 0.225 at tt, 27 C (ota bench). The bench's stimulus is not
-changed here; a stimulus that forces each output's step would need the comparators'
-decisions set from outside, which the bench gave up for design review R4-6.
+as failed. Where it did measure, settling read 9.5 to 14.3 ns, 14.28 ns at ss, 27 C
+against 14 ns, after 10.5 ns at most on the schematic. The summing nodes' wiring lowers
+the feedback factor of the integrating phase from 0.243 to 0.225 at tt, 27 C (ota bench).
+The bench's stimulus is not changed here; a stimulus that forces each output's step would
+need the comparators' decisions set from outside, which the bench gave up for design
+review R4-6.
