@@ -11,7 +11,7 @@ DEMO    := build/signoff/osaquad.sim.mod/spec/mod/tt
 
 LAYOUT  := build/layout
 
-.PHONY: setup demo test meas layout signoff pending crossed lock clean
+.PHONY: setup demo test meas layout picture signoff pending crossed lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
@@ -30,6 +30,10 @@ layout:
 	$(PYTHON) layout/cint1.py $(LAYOUT)
 	$(SIGNOFF) extract -D netlist= signoff/cint1.toml cint1
 	$(PYTHON) layout/merge.py build/extracted/cint1.spice $(LAYOUT)/cint1.spice $(LAYOUT)/cint1.wells
+
+# Picture of the drawn first integrator for the datasheet
+picture: layout
+	$(PYTHON) layout/plot.py $(LAYOUT)/cint1.gds doc/cint1_layout.png
 
 meas:
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 900, 1000
+WIDTH, HEIGHT = 700, 900
 
 
 def main(gds, png):
