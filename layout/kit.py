@@ -174,69 +174,6 @@ class Mos:
         self.active = act.bbox().moved(shift)
         self.bbox = cell.bbox().moved(shift)
 
-    def gate_bar(self, top=True, pad=True):
-        """Join every gate with poly beyond the active edge and contact it.
-
-        Returns the Metal1 pad of the contact (0.32 um square, at the middle).
-        """
-        d = self.drawing
-        g0, g1 = self.gates[0], self.gates[-1]
-        if top:
-            y1 = self.active.top + 220
-            y2 = y1 + 300
-        else:
-            y2 = self.active.bottom - 220
-            y1 = y2 - 300
-        for g in self.gates:
-            d.rect("GatPoly", box(g.left, min(g.bottom, y1), g.right, max(g.top, y2)))
-        d.rect("GatPoly", box(g0.left, y1, g1.right, y2))
-        cx = (g0.left + g1.right) // 2
-        cx -= cx % 5
-        cy = (y1 + y2) // 2
-        cy -= cy % 5
-        d.rect("Cont", box(cx - 80, cy - 80, cx + 80, cy + 80))
-        m1 = d.rect("Metal1", box(cx - 160, cy - 160, cx + 160, cy + 160))
-        return m1
-
-    def gate_bar_pads(self, top=True):
-        """Poly bar over all gates with one contact per gate, Metal1 joined."""
-        d = self.drawing
-        g0, g1 = self.gates[0], self.gates[-1]
-        if top:
-            y1 = self.active.top + 220
-            y2 = y1 + 300
-        else:
-            y2 = self.active.bottom - 220
-            y1 = y2 - 300
-        for g in self.gates:
-            d.rect("GatPoly", box(g.left, min(g.bottom, y1), g.right, max(g.top, y2)))
-        d.rect("GatPoly", box(g0.left - 100, y1, g1.right + 100, y2))
-        cy = (y1 + y2) // 2
-        cy -= cy % 5
-        for g in self.gates:
-            cx = g.center().x
-            cx -= cx % 5
-            d.rect("Cont", box(cx - 80, cy - 80, cx + 80, cy + 80))
-        return d.rect("Metal1", box(g0.center().x - 160, cy - 160, g1.center().x + 160, cy + 160))
-
-    def bus(self, side, y, width=300):
-        """Metal2 bar across the device at centre y joining strips of one side.
-
-        side 0 takes strips 0, 2, 4, ...; side 1 takes strips 1, 3, 5, ...
-        """
-        d = self.drawing
-        chosen = self.strips[side::2]
-        h = width // 2
-        for s in chosen:
-            cx = s.center().x
-            cx -= cx % 5
-            pad = box(cx - 145, y - 145, cx + 145, y + 145)
-            d.rect("Metal1", pad)
-            d.cuts("Via1", pad)
-        x1 = chosen[0].center().x - 145
-        x2 = chosen[-1].center().x + 145
-        return d.rect("Metal2", box(x1, y - h, x2, y + h))
-
     def gate_pads(self, indices, level=0, top=True, min_length=600, span=None, pitch=550,
                   joined=True):
         """Contact the chosen gates at one level beyond the active edge.
