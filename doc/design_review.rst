@@ -803,3 +803,160 @@ configuration keeps every case as a row for its next run. Of the failing corners
 ss_cold_high could also stand in the sign-off configuration, as the ss corner with its
 supplies set to 1.32 V. The others cross passives or process against the locked corners.
 The locked corners are unchanged.
+
+9 The drawn first complex integrator
+====================================
+
+cint1 is drawn by layout/cint1.py with the kit's PCells. The capacitor array (layout/caps.py)
+lies on top, the four switch groups and the shared VCM bootstrap (layout/boot.py) below it,
+and the two OTAs (layout/ota.py, one cell placed twice, the Q copy mirrored about the I/Q
+axis) at the bottom. Three channels of horizontal Metal3 tracks join them, with Metal4
+stubs to the pins, and each Q net takes the row of its I mirror, so the wiring of the two
+paths is one mirror image. The summing-node tracks run between VSS tracks, and where a DAC
+plate, input or bootstrap net crosses a summing or right-plate net, it hops to Metal5 over
+a VSS plate. The array is one common-centroid pattern of 112 units in which the I and Q
+units of every branch share their centroid, inside a ring of 50 dummies on VSS. The OTA is
+two mirrored halves with a common-centroid input pair. Each bootstrap's five NMOS devices
+with bulk BOT sit in an isolbox. The cells are given in the next table, with the checks of
+the configuration signoff/cint1.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 24 36
+
+   * - cell
+     - size
+     - devices drawn
+     - checks
+   * - cint1
+     - 262.6 x 343.5 um
+     - 1064 (fingers apart)
+     - DRC zero, LVS matched, extracted
+   * - ota
+     - 112.7 x 119.2 um
+     - 390 fingers, 4 MIM
+     - DRC zero, LVS matched
+   * - bootsw, bootvcm
+     - 19.6 x 16.3, 26.6 x 23.3 um
+     - 9 MOS, 1 MIM each
+     - DRC zero, LVS matched
+
+Magic extracts every gate finger as a device of its own, 1064 devices in cint1 against the
+schematic's 398 with its capacitors. The netlist that every bench simulates is Magic's
+with the fingers of each transistor joined into one device of ng fingers, their junctions
+summed by net (layout/merge.py), and every wiring capacitor kept. Magic does not extract
+the isolated p-well of a bootstrap, so its junction to the n-ring is added from the drawn
+isolbox at 0.75 of the kit's zero-bias figure (34.5 fF for bootsw, 51.2 fF for bootvcm).
+The configuration names this netlist as its extraction, and signoff checks that it matches
+the schematic and holds Magic's capacitance. The two netlists were compared at tt (design
+runs on commit 062d89a) in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - fingers apart
+     - fingers joined
+     - CPU, apart and joined
+   * - ota bench, 27 C: gain, pm, cm_pm
+     - 64.02 dB, 82.1, 109.3 deg
+     - 63.87 dB, 84.2, 108.3 deg
+     - 5.9 and 1.2 min
+   * - ota bench, 27 C: pm_sample, cm_pm_sample
+     - 85.2, 117.2 deg
+     - 86.1, 116.1 deg
+     -
+   * - ratio bench: iq_ratio
+     - 0.180 %
+     - 0.110 %
+     - 4.1 and 1.9 min
+
+The joined netlist reads the phase margin 2 degrees higher. The ratio figures differ by
+more than the circuit's own I-to-Q error because, on the extracted netlist, the ratio
+bench's fit leaves residuals of 340 to 620 uV, a measure of the charge that its linear
+model does not hold (design failure 35).
+
+The ota bench now instantiates cint1 itself, frozen once in each phase, and reads the
+OTAs in place: the loop gain is the OTA's transfer (output over summing node, with a test
+current into the summing nodes) times the network's (summing node over output, with a test
+current into the outputs), and the CMFB loop is broken at its node as before. The DC gain
+sweep holds the summing nodes through 100 MOhm as before.
+
+The figures of the rows that instantiate cint1 are given in the next table, from the CI
+sign-off run of commit d786ab3 on the extracted netlist, beside those of the CI run of
+commit c74912b on the schematic. Each is the worst over the corners and temperatures that
+its row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 22 20
+
+   * - row
+     - limit
+     - schematic (c74912b)
+     - extracted (d786ab3)
+     - status
+   * - ota_gain
+     - >= 60 dB
+     - 60.70 dB, ss 85 C
+     - 60.09 dB, ss 85 C
+     - met
+   * - ota_pm
+     - >= 55 deg
+     - 71.5 deg
+     - 81.1 deg, ff 85 C
+     - met
+   * - ota_cm_pm
+     - >= 45 deg
+     - 89.5 deg
+     - 97.3 deg, tt 27 C
+     - met
+   * - ota_pm_sample
+     - >= 55 deg
+     - 85.7 deg
+     - 84.9 deg, ff -20 C
+     - met
+   * - ota_cm_pm_sample
+     - >= 45 deg
+     - 80.7 deg
+     - 87.5 deg, ss -20 C
+     - met
+   * - settling
+     - <= 14 ns
+     - 10.47 ns
+     - 14.28 ns at ss 27 C; no figure at ff and tt 85 C
+     - missed
+   * - sample_error
+     - <= 0.1 %
+     - 0.099 %
+     - 0.25 % at tt -20 C; no figure at ff and tt 85 C
+     - missed
+   * - iq_ratio
+     - <= 0.1 %
+     - 0.010 %
+     - 0.138 %, ss
+     - missed
+   * - inj_iq_ratio
+     - <= 0.1 %
+     - 0.007 %
+     - 0.246 %, ss
+     - missed
+   * - startup
+     - <= 2 us
+     - 0.50 us
+     - 0.50 us, ss
+     - met
+
+The OTA figures are read in place now, so the margins are those of the drawn OTAs in their
+network. The misses all come from the summing and right-plate nets' wiring. The array and
+the channels give each summing node 83 to 90 fF and each right plate 103 to 109 fF, where
+the schematic had assumed 4 and 10 fF, and small couplings of those nodes to plates that
+move between the phases. Design failures 34 to 36 give the four repairs: the bias lines
+shielded from the phases (which mended the start-up time and the common-mode step), the
+array's wiring lightened, the OTA's CMFB node lightened, and the summing nodes shielded
+from the DAC plates, the inputs and the bootstrap plates in the channels and the switch
+groups. A further change of the array, which moved its DAC units to the outer rows, read sampled
+errors of 0.23 and 0.35 % in design runs at tt without the channel shields (commit
+297d35d) and is not merged. The rows stay on the open-item list
+with their figures.

@@ -576,7 +576,12 @@ residuals of 240 and 360 uV. Copies of that netlist show the cause. Moving to VS
 couplings of S and R to the DAC plates and to the bootstrap plates, 0.02 to 0.2 fF each,
 brings the ratio to 0.095 % with 140 uV of residual and the sampled errors to -0.15 and
 -0.19 %. Those plates move by up to a supply between the phases, and the linear fit of the
-ratio bench cannot hold a charge that enters the summing node in P1. The rows stay on the
+ratio bench cannot hold a charge that enters the summing node in P1. A fourth change
+shielded the summing nodes in the channels and the switch groups, with Metal5 hops over VSS
+plates where a DAC plate, input or bootstrap net crosses them, which took those couplings
+below 0.02 fF for the bootstraps and to 0.26 to 0.36 fF for the DAC plates (commit
+ddc754b). The CI run of d786ab3 then reads iq_ratio 0.101 to 0.138 %, inj_iq_ratio up to
+0.246 % at ss and the sampled error 0.20 to 0.25 % at tt and ss. The rows stay on the
 open-item list with these figures.
 
 36 The settle bench loses its W2Q step on the extracted first integrator
