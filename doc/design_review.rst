@@ -373,6 +373,72 @@ device raised each whole-modulator transient from 25 to 27 CPU-minutes to 28 to 
 the start-up runs from 6.1 to 6.7 to 8.0 to 8.7. The switch bench, new as a row, costs
 11.5 CPU-minutes, mostly from its 7 ps step limit.
 
+4.1 CI run with the drawn first integrator
+------------------------------------------
+
+The CI run of commit d786ab3 simulates the extracted cint1 in every bench that
+instantiates it. It took 49.9 min of wall-clock time on 8 cores and 234 CPU-minutes in the
+benches' runs, read from the run folders as above, plus about 7 for the planted faults and
+cint1's DRC, LVS and extraction. That passes the plan's 230 CPU-minutes with the model, the
+logic's flow and a third fault still to come. The joined fingers kept the whole-modulator
+transients at their former cost. The ratio, ota and settle benches grew with the
+extracted wiring and the OTA bench's two phases in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 24 16 28
+
+   * - bench
+     - runs
+     - each
+     - sum
+     - in the run of c74912b
+   * - ota
+     - 9
+     - 1.3 to 1.7 min
+     - 12.7 min
+     - 7.3 min
+   * - settle
+     - 9
+     - 2.0 to 2.3 min
+     - 19.2 min
+     - 15.9 min
+   * - ratio
+     - 33
+     - 1.4 to 2.0 min
+     - 55.3 min
+     - 44.9 min
+   * - ratio of cint1.toml
+     - 3
+     - 1.4 to 1.6 min
+     - 4.4 min
+     - none
+   * - mod
+     - 3
+     - 28.6 to 35.2 min
+     - 96.9 min
+     - 90.5 min
+   * - startup
+     - 3
+     - 7.1 to 8.3 min
+     - 23.5 min
+     - 25.3 min
+   * - comparator
+     - 30
+     - 0.4 min
+     - 12.0 min
+     - 12.8 min
+   * - switch
+     - 6
+     - 1.6 to 1.9 min
+     - 10.2 min
+     - 11.5 min
+   * - supply
+     - 3
+     - 2 s
+     - 0.1 min
+     - 0.1 min
+
 5 Review of a proposed quantizer change
 =======================================
 

@@ -66,10 +66,10 @@ listed in signoff/pending, which CI prints.
 | ota_cm_pm | >= 45 deg | 97.3 deg (97.3 to 99.1) | tt 27 C | extracted | met |
 | settling | <= 14 ns | 14.28 ns (9.50 to 14.28); no figure at ff and tt 85 C | ss 27 C | extracted | missed |
 | iq_ratio | <= 0.1 % | 0.138 % (0.101 to 0.138) | ss | extracted | missed |
-| iq_ratio_random | sigma <= 0.25 % | SIGMA over 30 samples | tt | extracted | met |
-| sqnr_tt | >= 40 dB | SQNRTT dB | tt | extracted | met |
-| sqnr | >= 36 dB | SQNRMIN dB (SQNRRANGE) | SQNRWHERE | extracted | met |
-| power | <= 11 mW | POWER mW | tt | extracted | met |
+| iq_ratio_random | sigma <= 0.25 % | 0.105 % over 30 samples | tt | extracted | met |
+| sqnr_tt | >= 40 dB | 44.3 dB | tt | extracted | met |
+| sqnr | >= 36 dB | 44.3 dB (44.3 to 47.6) | tt | extracted | met |
+| power | <= 11 mW | 5.00 mW | tt | extracted | met |
 | startup | <= 2 us | 0.50 us (0.34 to 0.50) | ss | extracted | met |
 | model_sndr, agreement, lms, reset, flow rows | | not built yet | | | open |
 
@@ -84,8 +84,8 @@ figures as above), and a planted layout fault that LVS refuses.
 | ota_cm_pm_sample | >= 45 deg | 87.5 deg (87.5 to 110.7) | ss -20 C | extracted | met |
 | sample_error (plates against the held output when P1 falls) | <= 0.1 % | 0.25 % (0.20 to 0.25); no figure at ff and tt 85 C | tt -20 C | extracted | missed |
 | inj_iq_ratio (I-to-Q error of the injection weights) | <= 0.1 % | 0.246 % (0.076 to 0.246) | ss | extracted | missed |
-| switch_stress (any two terminals of a bootstrap device or main switch) | <= 1.32 V | 1.366 V (STRESSRANGE) | ff -20 C | schematic | missed |
-| supply_order (current into an unpowered VDDD) | <= 10 uA | SUPPLY uA | ff | schematic | met |
+| switch_stress (any two terminals of a bootstrap device or main switch) | <= 1.32 V | 1.366 V (1.207 to 1.366) | ff -20 C | schematic | missed |
+| supply_order (current into an unpowered VDDD) | <= 10 uA | 0.007 uA | ff | schematic | met |
 | comparator_offset | sigma <= 2 mV | 3.64 mV over 30 samples | tt | schematic | missed |
 
 The drawn first integrator misses four rows that its schematic met. Its array and channels
@@ -108,24 +108,28 @@ The same run printed these further figures of the benches.
 
 | figure | value | bench, corner |
 |---|---|---|
-| OTA gain at zero output, lowest | 62.37 dB | ota, ss 85 C |
-| injection weight, I and Q (share of the DAC step) | 0.25001 and 0.25002 | ratio, tt |
-| image level (noise in the image band, 256 points) | -12.8 dBc | mod, tt |
+| OTA gain at zero output, lowest | 62.34 dB | ota, ff 85 C |
+| injection weight, I and Q (share of the DAC step) | 0.24995 and 0.25014 | ratio, tt |
+| feedback factor of the integrating phase | 0.225 (0.243 on the schematic) | ota, tt 27 C |
 
-The CI run took 39.9 min of wall-clock time and 208 CPU-minutes, within the plan's 60
-minutes and 230 CPU-minutes, which are meant for the whole specification. Each
-whole-modulator transient takes 28.2 to 31.6 CPU-minutes, against the 10-minute aim,
-which stays on the open-item list after three recorded attempts (design review record,
+The CI run took 49.9 min of wall-clock time (`.ci/run` exited with 2) and 234 CPU-minutes
+in the simulations of its benches, plus about 7 for the planted faults and cint1's checks,
+against the plan's 60 minutes and 230 CPU-minutes, which are meant for the whole
+specification. The run failed on one item: the planted DAC fault aims at iq_ratio, which
+the extracted integrator misses without it, so signoff could not judge the fault. That
+item is now on the open-item list; the run was not repeated. Each whole-modulator
+transient takes 28.6 to 35.2 CPU-minutes, against the 10-minute aim (design review record,
 sections 3.2 and 4).
 
 The blocks' shortest benches were also run once at crossed corners (slow devices at
 1.32 V, fast devices at 1.08 V, skewed devices, and passives crossed against the devices),
-outside CI. The figures and the four cases that failed there are in the design review
-record, section 8.
+outside CI, on the schematic of cint1. The figures and the four cases that failed there
+are in the design review record, section 8; they were not repeated on the layout.
 
-The spectrum of this CI run's typical whole-modulator transient (256-cycle Hann record,
-drawn by `python3 -m meas.plot` from its mod folder at tt; `make demo` draws it from a fresh
-run) is shown below.
+The spectrum of the typical whole-modulator transient of the CI run of commit c74912b on
+the schematic (256-cycle Hann record, drawn by `python3 -m meas.plot` from its mod folder at
+tt; `make demo` draws it from a fresh run) is shown below; it was not drawn again from the
+layout's run.
 
 ![spectrum](doc/spectrum.png)
 
