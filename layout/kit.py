@@ -205,10 +205,7 @@ class Mos:
             return [d.rect("Metal1", box(x - 160, cy - 160, x + 160, cy + 160)) for x in xs]
         x1 = chosen[0].center().x - 160
         x2 = chosen[-1].center().x + 160
-        if x2 - x1 < min_length:
-            grow = (min_length - (x2 - x1)) // 2
-            grow += grow % 5
-            x1, x2 = x1 - grow, x2 + grow
+        x1, x2 = widened(x1, x2, min_length)
         if span:
             x1, x2 = min(x1, span[0]), max(x2, span[1])
         return d.rect("Metal1", box(x1, cy - 160, x2, cy + 160))
@@ -232,11 +229,18 @@ class Mos:
             d.cuts("Via1", pad)
         x1 = chosen[0].center().x - 145
         x2 = chosen[-1].center().x + 145
-        if x2 - x1 < min_length:
-            grow = (min_length - (x2 - x1)) // 2
-            grow += grow % 5
-            x1, x2 = x1 - grow, x2 + grow
+        x1, x2 = widened(x1, x2, min_length)
         return d.rect("Metal2", box(x1, y - h, x2, y + h))
+
+
+def widened(x1, x2, least):
+    """The span x1..x2 grown evenly to at least the given length, on the 5 nm grid."""
+    if x2 - x1 < least:
+        grow = (least - (x2 - x1)) // 2
+        grow += grow % 5
+        x1, x2 = x1 - grow, x2 + grow
+    return x1, x2
+
 
 def pcell(layout, name, params):
     """One variant of any kit PCell per layout and parameter set."""
