@@ -238,7 +238,7 @@ def cint1(layout):
     wc, hc, bc = size(caps_cell)
     gap = 4000
 
-    sides = [("IP", "I"), ("IN", "I"), ("QN", "Q"), ("QP", "Q")]
+    sides = ["IP", "IN", "QN", "QP"]
     # The bias lines and VCMI keep a VSS track between them and the phases. VBN
     # has a high source impedance, and an edge of P1 coupled into it moved the
     # output common mode of both OTAs by 70 mV in P2.
@@ -279,7 +279,7 @@ def cint1(layout):
     placed_sides = {}
     x_positions = {"IN": -wv // 2 - gap - ws, "IP": -wv // 2 - 2 * gap - 2 * ws,
                    "QN": wv // 2 + gap, "QP": wv // 2 + 2 * gap + ws}
-    for name, _ in sides:
+    for name in sides:
         rename = {"X": "X" + name, "DA": "D%sA" % name, "DB": "D%sB" % name, "R": "R" + name,
                   "S": "S" + name, "W1": "W1" + name, "SW1": "SW1" + name}
         placed_sides[name] = at(side_cell, x_positions[name], y_side, name.startswith("Q"), rename)
@@ -345,7 +345,7 @@ def cint1(layout):
         if net == SHIELD:
             ch2.add("VSS", [], extend=(spines["VSS"], right))
             continue
-        pins = [placed_sides[s].pin(net, "bottom") for s, _ in sides if net in placed_sides[s].pins]
+        pins = [placed_sides[s].pin(net, "bottom") for s in sides if net in placed_sides[s].pins]
         if net in vcm.pins:
             pins.append(vcm.pin(net, "bottom"))
         width = RAIL if net in SUPPLIES else SIGNAL
