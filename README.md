@@ -73,6 +73,10 @@ listed in signoff/pending, which CI prints.
 | startup | <= 2 us | 0.50 us (0.34 to 0.50) | ss | extracted | met |
 | model_sndr, agreement, lms, reset, flow rows | | not built yet | | | open |
 
+The startup figure is counted from the end of the supply ramp of the startup bench, in which
+every supply and reference ramps together over 200 ns, the 10 uA bias source is on from the
+start, the inputs are held at VCM and the clock starts at the ramp's end.
+
 The project adds rows of its own, judged in the same run. The drawn cint1 has its own
 configuration (signoff/cint1.toml): DRC with zero errors, LVS matched and the extraction
 checked for cint1, the OTA and both bootstraps, the row iq_ratio on cint1 alone (the same
@@ -146,6 +150,14 @@ supply bench holds the current that the references and VCM push into an unpowere
 (row supply_order, at most 10 uA). The other orders are not simulated. VCM applied with
 VDDA off would forward-bias the wells of the OTA's CMFB reset switches, and inputs applied
 with VREFP off would forward-bias the DAC's wells through its plates.
+
+The start-up figure of section 2 is for the startup bench's common ramp of every supply and
+reference over 200 ns; a faster ramp, or VDDA applied before the references as this section
+asks, starts more slowly.
+
+IBIAS takes 10 uA into the pin from a current source on VDDA, the value of every bench;
+other currents are not characterized. The pin is an NMOS diode to VSS whose current every
+OTA mirrors.
 
 ## 4 Use
 
