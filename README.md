@@ -151,9 +151,10 @@ supply bench holds the current that the references and VCM push into an unpowere
 VDDA off would forward-bias the wells of the OTA's CMFB reset switches, and inputs applied
 with VREFP off would forward-bias the DAC's wells through its plates.
 
-The start-up figure of section 2 is for the startup bench's common ramp of every supply and
-reference over 200 ns; a faster ramp, or VDDA applied before the references as this section
-asks, starts more slowly.
+The start-up figure of section 2 holds for the startup bench's common ramp only, and it
+moves with the ramp and the order of the supplies: in a design run outside CI, VDDA and the
+bias ramped over 10 ns and then VCM and the references over the next 10 ns, as this section
+asks, started more slowly than the common ramp.
 
 IBIAS takes 10 uA into the pin from a current source on VDDA, the value of every bench;
 other currents are not characterized. The pin is an NMOS diode to VSS whose current every
